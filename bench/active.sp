@@ -1,0 +1,41 @@
+* active: supply current with four outputs on
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include ../cir/tm_bias.sp
+.include ../cir/tm_fvs.sp
+.include ../cir/tm_curv.sp
+.include ../cir/tm_mirror.sp
+.include ../cir/tm_core.sp
+.include load.inc
+.param vdd=1.2
+.option method=gear reltol=1e-4
+
+* supplies
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* pd released at 10 us with the enables, as the sequencer does
+vpd pd_drive 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
+rpd pd_drive pd 10k
+vcorr corr_drive 0 {vdd}
+rcorr corr_drive corr_en 10k
+ven en_drive 0 pwl(0 0 10u 0 10.1u {vdd})
+ren0 en_drive en0 10k
+ren1 en_drive en1 10k
+ren2 en_drive en2 10k
+ren3 en_drive en3 10k
+
+xdut vdd 0 pd corr_en en0 en1 en2 en3 vfp vfn iout0 iout1 iout2 iout3 tm_core
+
+* next stages
+xpair vddl 0 vfp vfn tm_load_pair
+xload0 iout0 0 tm_load_diode
+xload1 iout1 0 tm_load_diode
+xload2 iout2 0 tm_load_diode
+xload3 iout3 0 tm_load_diode
+
+.tran 0.2u 200u
+.meas tran idd avg i(vdd) from=170u to=200u
+.meas tran idd_ua param='-idd*1e6'
+
+.end
