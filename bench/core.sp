@@ -8,7 +8,7 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies
 vdd vdd 0 {vdd}
@@ -17,14 +17,20 @@ vddl vddl 0 {vdd}
 * pins in the sequencer's order, through the driver's resistance
 vpd pd_drive 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
 rpd pd_drive pd 10k
+cpd pd 0 50f
 vcorr corr_drive 0 {vdd}
 rcorr corr_drive corr_en 10k
+ccorr corr_en 0 50f
 ven01 en01_drive 0 pwl(0 0 10u 0 10.1u {vdd} 150u {vdd} 150.1u 0)
 ven23 en23_drive 0 pwl(0 0 150u 0 150.1u {vdd})
 ren0 en01_drive en0 10k
+cen0 en0 0 50f
 ren1 en01_drive en1 10k
+cen1 en1 0 50f
 ren2 en23_drive en2 10k
+cen2 en2 0 50f
 ren3 en23_drive en3 10k
+cen3 en3 0 50f
 
 xdut vdd 0 pd corr_en en0 en1 en2 en3 vfp vfn iout0 iout1 iout2 iout3 tm_core
 

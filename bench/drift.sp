@@ -8,24 +8,30 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
-* pins through the driver's resistance, pd released at 5 us
+* pins through the driver's resistance and the wire to the core, pd released at 5 us
 vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.1u 0)
 rpd pd_drive pd 10k
+cpd pd 0 50f
 rpdb pd_drive pdb 10k
+cpdb pdb 0 50f
 ven en_drive 0 pwl(0 0 5u 0 5.1u {vdd})
 ren en_drive en 10k
+cen en 0 50f
 renb en_drive enb 10k
+cenb enb 0 50f
 
 * Two cores, the corrector on in one and off in the other
 * Under mismatch the two cores are different samples, so only the first is judged.
 rcorr vdd corr_en 10k
+ccorr corr_en 0 50f
 rcorrb 0 corr_enb 10k
+ccorrb corr_enb 0 50f
 xdut vdd 0 pd corr_en en en en en vfp vfn iout0 iout1 iout2 iout3 tm_core
 xoff vdd 0 pdb corr_enb enb enb enb enb vfpb vfnb ioutb0 ioutb1 ioutb2 ioutb3 tm_core
 
@@ -55,11 +61,11 @@ let point = 0
 while point < 29
   let celsius = temperatures[point]
   option temp=$&celsius
-  tran 1u 100u
+  tran 1u 70u
   let vf_node = v(vfp) - v(vfn)
   let vf_node_off = v(vfpb) - v(vfnb)
-  meas tran vf avg vf_node from=85u to=100u
-  meas tran vfb avg vf_node_off from=85u to=100u
+  meas tran vf avg vf_node from=60u to=70u
+  meas tran vfb avg vf_node_off from=60u to=70u
   let vf_on[point] = vf
   let vf_off[point] = vfb
   let point = point + 1

@@ -8,7 +8,7 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * Reference core
 * Started by a supply ramp and left to settle for the whole run. Its end values
@@ -17,8 +17,11 @@
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddla vddla 0 {vdd}
 rpda 0 pda 10k
+cpda pda 0 50f
 rcorra vdda corr_ena 10k
+ccorra corr_ena 0 50f
 rena vdda ena 10k
+cena ena 0 50f
 xref vdda 0 pda corr_ena ena ena ena ena vfpa vfna ia0 ia1 ia2 ia3 tm_core
 xpaira vddla 0 vfpa vfna tm_load_pair
 vma0 ia0 la0 0
@@ -36,10 +39,13 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vpd pd_drive 0 pwl(0 {vdd} 100u {vdd} 100.1u 0)
 rpd pd_drive pd 10k
+cpd pd 0 50f
 vcorr corr_drive 0 {vdd}
 rcorr corr_drive corr_en 10k
+ccorr corr_en 0 50f
 ven en_drive 0 pwl(0 0 100u 0 100.1u {vdd})
 ren en_drive en 10k
+cen en 0 50f
 xdut vdd 0 pd corr_en en en en en vfp vfn iout0 iout1 iout2 iout3 tm_core
 xpair vddl 0 vfp vfn tm_load_pair
 vm0 iout0 load0 0

@@ -78,20 +78,16 @@ xt2 vs tail vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ tail unit
 xt3 vs tail vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ tail unit
 xt4 vs tail vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ tail unit
 
-* M1, K1 = 15/16
-* Three columns of four 5/4 devices with 1 um fingers.
-xm1a1 m1a1 d1 vs vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit, 1 um fingers
-xm1a2 m1a2 d1 m1a1 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1a3 m1a3 d1 m1a2 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1a4 vfn d1 m1a3 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1b1 m1b1 d1 vs vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1b2 m1b2 d1 m1b1 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1b3 m1b3 d1 m1b2 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1b4 vfn d1 m1b3 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1c1 m1c1 d1 vs vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1c2 m1c2 d1 m1c1 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1c3 m1c3 d1 m1c2 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
-xm1c4 vfn d1 m1c3 vdd sg13_lv_pmos w=5u l=4u ng=5 $ M1 unit
+* M1, K1 = 16/16
+* Two columns of four 8/4 devices with 1 um fingers.
+xm1a1 m1a1 d1 vs vdd sg13_lv_pmos w=8u l=4u ng=8 $ M1 unit, 1 um fingers
+xm1a2 m1a2 d1 m1a1 vdd sg13_lv_pmos w=8u l=4u ng=8 $ M1 unit
+xm1a3 m1a3 d1 m1a2 vdd sg13_lv_pmos w=8u l=4u ng=8 $ M1 unit
+xm1a4 vfn d1 m1a3 vdd sg13_lv_pmos w=8u l=4u ng=8 $ M1 unit
+xm1b1 m1b1 d1 vs vdd sg13_lv_pmos w=8u l=4u ng=8 $ M1 unit
+xm1b2 m1b2 d1 m1b1 vdd sg13_lv_pmos w=8u l=4u ng=8 $ M1 unit
+xm1b3 m1b3 d1 m1b2 vdd sg13_lv_pmos w=8u l=4u ng=8 $ M1 unit
+xm1b4 vfn d1 m1b3 vdd sg13_lv_pmos w=8u l=4u ng=8 $ M1 unit
 
 * M2, K2 = 15/8
 * Ten 1.5/8 devices side by side.
@@ -119,17 +115,20 @@ xm3h m3g vfn m3h vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
 xm3i m3h vfn m3i vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
 xm3j m3i vfn vss vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
 
-* M4, K4 = 10.24/16
-* Eight 10.24/2 devices in series with 0.64 um fingers. K4 closes the
-* product rule K3*K2*KD2 = K4*K1*KD1 exactly (0.4*1.875*1.3333 = 0.64*0.9375*1.6667).
-xm4a vfp vfp m4a vss sg13_lv_nmos w=10.24u l=2u ng=16 $ M4 unit, 0.64 um fingers
-xm4b m4a vfp m4b vss sg13_lv_nmos w=10.24u l=2u ng=16 $ M4 unit
-xm4c m4b vfp m4c vss sg13_lv_nmos w=10.24u l=2u ng=16 $ M4 unit
-xm4d m4c vfp m4d vss sg13_lv_nmos w=10.24u l=2u ng=16 $ M4 unit
-xm4e m4d vfp m4e vss sg13_lv_nmos w=10.24u l=2u ng=16 $ M4 unit
-xm4f m4e vfp m4f vss sg13_lv_nmos w=10.24u l=2u ng=16 $ M4 unit
-xm4g m4f vfp m4g vss sg13_lv_nmos w=10.24u l=2u ng=16 $ M4 unit
-xm4h m4g vfp vss vss sg13_lv_nmos w=10.24u l=2u ng=16 $ M4 unit
+* M4, K4 = 10.8/18
+* Nine 10.8/2 devices in series. Five have twenty 0.54 um fingers and four
+* have eighteen 0.6 um fingers. The split trims the slope of vf by the
+* narrow-width term without touching K4, which closes the product rule
+* K3*K2*KD2 = K4*K1*KD1 exactly (0.4*1.875*4/3 = 0.6*1*5/3 = 1).
+xm4a vfp vfp m4a vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
+xm4b m4a vfp m4b vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
+xm4c m4b vfp m4c vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
+xm4d m4c vfp m4d vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
+xm4e m4d vfp m4e vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
+xm4f m4e vfp m4f vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
+xm4g m4f vfp m4g vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
+xm4h m4g vfp m4h vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
+xm4i m4h vfp vss vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
 
 * Estimated wiring
 cw1 d1 vss 10f
