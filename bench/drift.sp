@@ -8,23 +8,19 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
 
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
-* pins through the driver's resistance and the wire to the core, pd released at 5 us
-vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.1u 0)
+* static pins through the driver's resistance and the wire to the core
+vpd pd_drive 0 0
 rpd pd_drive pd 10k
 cpd pd 0 50f
-rpdb pd_drive pdb 10k
-cpdb pdb 0 50f
-ven en_drive 0 pwl(0 0 5u 0 5.1u {vdd})
+ven en_drive 0 {vdd}
 ren en_drive en 10k
 cen en 0 50f
-renb en_drive enb 10k
-cenb enb 0 50f
 
 * Two cores, the corrector on in one and off in the other
 * Under mismatch the two cores are different samples, so only the first is judged.
@@ -33,53 +29,59 @@ ccorr corr_en 0 50f
 rcorrb 0 corr_enb 10k
 ccorrb corr_enb 0 50f
 xdut vdd 0 pd corr_en en en en en vfp vfn iout0 iout1 iout2 iout3 tm_core
-xoff vdd 0 pdb corr_enb enb enb enb enb vfpb vfnb ioutb0 ioutb1 ioutb2 ioutb3 tm_core
+xoff vdd 0 pd corr_enb en en en en vfpb vfnb ioutb0 ioutb1 ioutb2 ioutb3 tm_core
 
 * next stages
 xpair vddl 0 vfp vfn tm_load_pair
-xload0 iout0 0 tm_load_diode
+vm0 iout0 load0 0
+xload0 load0 0 tm_load_diode
 xload1 iout1 0 tm_load_diode
 xload2 iout2 0 tm_load_diode
 xload3 iout3 0 tm_load_diode
 xpairb vddl 0 vfpb vfnb tm_load_pair
-xloadb0 ioutb0 0 tm_load_diode
+vmb0 ioutb0 loadb0 0
+xloadb0 loadb0 0 tm_load_diode
 xloadb1 ioutb1 0 tm_load_diode
 xloadb2 ioutb2 0 tm_load_diode
 xloadb3 ioutb3 0 tm_load_diode
 
+* Started state
+* The core has three self-biased loops, and an operating point from scratch
+* can land in their zero state. The sweep starts from guesses near the
+* running state, taken from the end of a wake transient at tt, and the check
+* below fails the run at any point where a loop is not running.
+.nodeset v(xdut.xbias.vgp)={vdd-0.536} v(xdut.xbias.vgw)=0.158 v(xdut.xbias.vgn)=0.381
++ v(xdut.xbias.vgc)=0.473 v(xdut.xbias.tap)=0.051 v(xdut.xbias.run)={vdd}
++ v(xdut.xcurv.ptat_p)={vdd-0.299} v(xdut.xcurv.scm_gate)={vdd-0.458} v(xdut.xcurv.scm_tap)={vdd-0.068}
++ v(xdut.xcurv.ptat_n)=0.16 v(xdut.xcurv.ptat_cas)=0.31 v(xdut.xcurv.start_gate)={vdd}
++ v(xdut.ib_curv)={vdd-0.285} v(xdut.ib_fvs)={vdd-0.575} v(xdut.ib_mir)={vdd-0.535}
++ v(xdut.xfvs.tail)={vdd-0.28} v(xdut.xfvs.d1)=0.176 v(xdut.icorr)=0.182 v(xdut.xfvs.vs)=0.635
+.nodeset v(xoff.xbias.vgp)={vdd-0.536} v(xoff.xbias.vgw)=0.158 v(xoff.xbias.vgn)=0.381
++ v(xoff.xbias.vgc)=0.473 v(xoff.xbias.tap)=0.051 v(xoff.xbias.run)={vdd}
++ v(xoff.ib_curv)={vdd} v(xoff.ib_fvs)={vdd-0.575} v(xoff.ib_mir)={vdd-0.535}
++ v(xoff.xfvs.tail)={vdd-0.28} v(xoff.xfvs.d1)=0.176 v(xoff.icorr)=0.182 v(xoff.xfvs.vs)=0.635
+
 .control
 set filetype=binary
-let temperatures = vector(29) * 2.5
-let vf_on = vector(29)
-let vf_off = vector(29)
+save all @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids] @n.xdut.xcurv.xref_low.nsg13_lv_pmos[ids]
+dc temp 0 70 2.5
 
-* Wake the core at every temperature
-* A DC sweep would need the started state of three self-biased loops, and an
-* operating point from scratch lands in their zero state. So each point is a
-* transient from power-down, which also shows the start-up at that temperature.
-let point = 0
-while point < 29
-  let celsius = temperatures[point]
-  option temp=$&celsius
-  tran 1u 70u
-  let vf_node = v(vfp) - v(vfn)
-  let vf_node_off = v(vfpb) - v(vfnb)
-  meas tran vf avg vf_node from=60u to=70u
-  meas tran vfb avg vf_node_off from=60u to=70u
-  let vf_on[point] = vf
-  let vf_off[point] = vfb
-  let point = point + 1
+* Check that every loop runs at every point
+let ratio = 1.75 * @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids] / @n.xdut.xcurv.xref_low.nsg13_lv_pmos[ids]
+let out_na = i(vm0) * 1e9
+let outb_na = i(vmb0) * 1e9
+let worst_ratio = vecmin(ratio)
+let worst_out_na = vecmin(out_na)
+let worst_outb_na = vecmin(outb_na)
+echo "drift: lowest IPTAT/IREF1 $&worst_ratio, lowest outputs $&worst_out_na and $&worst_outb_na nA"
+if worst_ratio < 0.8 or worst_out_na < 50 or worst_outb_na < 50
+  echo "Error: a self-biased loop is not running at some temperature"
 end
 
-* Write both curves against temperature
-setplot new
-let temp-sweep = temperatures
-settype temperature temp-sweep
-let vf = vf_on
-setscale temp-sweep vf
+* Write both curves
+let vf = v(vfp) - v(vfn)
 write drift_on.raw vf
-let vf = vf_off
-setscale temp-sweep vf
+let vf = v(vfpb) - v(vfnb)
 write drift_off.raw vf
 .endc
 

@@ -2,7 +2,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../cir/tm_bias.sp
 .param vdd=1.2
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -8,7 +8,7 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
 
 * Fast ramp
 * The rail rises in 10 us with pd low and the pins tied to the rail, as at a
@@ -58,9 +58,10 @@ xloads3 is3 0 tm_load_diode
 .meas tran ref_slow avg @n.xslow.xcurv.xref_low.nsg13_lv_pmos[ids] from=1.2m to=1.25m
 
 * one value of each figure for each ramp
+* IPTAT is taken as the low comparator sees it, 7 units of the 4-unit diode.
 .meas tran iout_error_pct param='100*abs(ifast/100n-1)'
-.meas tran iptat_ratio param='ptat_fast/ref_fast'
+.meas tran iptat_ratio param='1.75*ptat_fast/ref_fast'
 .meas tran iout_error_pct param='100*abs(islow/100n-1)'
-.meas tran iptat_ratio param='ptat_slow/ref_slow'
+.meas tran iptat_ratio param='1.75*ptat_slow/ref_slow'
 
 .end

@@ -8,7 +8,7 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
 
 * Reference core
 * Started by a supply ramp and left to settle for the whole run. Its end values
@@ -59,6 +59,8 @@ xload3 load3 0 tm_load_diode
 
 .control
 set filetype=binary
+save all @n.xref.xcurv.xout_sw.nsg13_lv_pmos[ids] @n.xdut.xcurv.xout_sw.nsg13_lv_pmos[ids]
+save @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids] @n.xdut.xcurv.xref_low.nsg13_lv_pmos[ids]
 tran 0.1u 300u 0 0.5u
 
 * finals from the reference core
@@ -67,7 +69,8 @@ let iout0 = i(vma0)
 let iout1 = i(vma1)
 let iout2 = i(vma2)
 let iout3 = i(vma3)
-write ref.raw vf iout0 iout1 iout2 iout3
+let icorr = -@n.xref.xcurv.xout_sw.nsg13_lv_pmos[ids]
+write ref.raw vf iout0 iout1 iout2 iout3 icorr
 
 * the woken core
 let vf = v(vfp) - v(vfn)
@@ -75,7 +78,14 @@ let iout0 = i(vm0)
 let iout1 = i(vm1)
 let iout2 = i(vm2)
 let iout3 = i(vm3)
-write wake.raw vf iout0 iout1 iout2 iout3
+let icorr = -@n.xdut.xcurv.xout_sw.nsg13_lv_pmos[ids]
+write wake.raw vf iout0 iout1 iout2 iout3 icorr
+
+* IPTAT against IREF1 as the low comparator sees it (7 units against 4)
+meas tran ptat avg @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids] from=280u to=300u
+meas tran ref avg @n.xdut.xcurv.xref_low.nsg13_lv_pmos[ids] from=280u to=300u
+let iptat_ratio = 1.75 * ptat / ref
+echo "iptat_ratio = $&iptat_ratio"
 .endc
 
 .end
