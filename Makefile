@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # Run the core at the typical corner: floating voltage, drift with and without the corrector
 all:
-	$(SIGNOFF) sim signoff/core.toml core drift --corner tt -j $(CORES) --out build/sim/typical
+	$(SIGNOFF) sim signoff/core.toml core drift --corner tt --samples 0 -j $(CORES) --out build/sim/typical
 
 # Run what CI runs: the tcltest suite, then every configuration whole
 check: test signoff pending

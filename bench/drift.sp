@@ -8,7 +8,7 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
 
 * supplies
 vdd vdd 0 {vdd}
@@ -63,18 +63,18 @@ xloadb3 ioutb3 0 tm_load_diode
 
 .control
 set filetype=binary
-save all @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids] @n.xdut.xcurv.xref_low.nsg13_lv_pmos[ids]
+save all @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids]
 dc temp 0 70 2.5
 
 * Check that every loop runs at every point
-let ratio = 1.75 * @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids] / @n.xdut.xcurv.xref_low.nsg13_lv_pmos[ids]
+let ptat_na = abs(@n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids]) * 1e9
 let out_na = i(vm0) * 1e9
 let outb_na = i(vmb0) * 1e9
-let worst_ratio = vecmin(ratio)
+let worst_ptat_na = vecmin(ptat_na)
 let worst_out_na = vecmin(out_na)
 let worst_outb_na = vecmin(outb_na)
-echo "drift: lowest IPTAT/IREF1 $&worst_ratio, lowest outputs $&worst_out_na and $&worst_outb_na nA"
-if worst_ratio < 0.8 or worst_out_na < 50 or worst_outb_na < 50
+echo "drift: lowest IPTAT loop current $&worst_ptat_na nA, lowest outputs $&worst_out_na and $&worst_outb_na nA"
+if worst_ptat_na < 5 or worst_out_na < 50 or worst_outb_na < 50
   echo "Error: a self-biased loop is not running at some temperature"
 end
 

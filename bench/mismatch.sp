@@ -8,40 +8,57 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
 
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
-* pd released at 10 us
-vpd pd_drive 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
+* static pins through the driver's resistance and the wire to the core
+vpd pd_drive 0 0
 rpd pd_drive pd 10k
 cpd pd 0 50f
 vcorr corr_drive 0 {vdd}
 rcorr corr_drive corr_en 10k
 ccorr corr_en 0 50f
-ven en_drive 0 pwl(0 0 10u 0 10.1u {vdd})
-ren0 en_drive en0 10k
-cen0 en0 0 50f
-ren1 en_drive en1 10k
-cen1 en1 0 50f
-ren2 en_drive en2 10k
-cen2 en2 0 50f
-ren3 en_drive en3 10k
-cen3 en3 0 50f
+ven en_drive 0 {vdd}
+ren en_drive en 10k
+cen en 0 50f
 
-xdut vdd 0 pd corr_en en0 en1 en2 en3 vfp vfn iout0 iout1 iout2 iout3 tm_core
+xdut vdd 0 pd corr_en en en en en vfp vfn iout0 iout1 iout2 iout3 tm_core
 
 * next stages
 xpair vddl 0 vfp vfn tm_load_pair
-xload0 iout0 0 tm_load_diode
+vm0 iout0 load0 0
+xload0 load0 0 tm_load_diode
 xload1 iout1 0 tm_load_diode
 xload2 iout2 0 tm_load_diode
 xload3 iout3 0 tm_load_diode
 
-.tran 0.2u 160u
-.meas tran vfloat avg par('v(vfp)-v(vfn)') from=130u to=160u
-.meas tran vfloat_mv param='vfloat*1e3'
+* Started state
+* The core has three self-biased loops, and an operating point from scratch
+* can land in their zero state. The operating point starts from guesses near
+* the running state, taken from the end of a wake transient at tt, and the
+* check below fails the run where a loop is not running.
+.nodeset v(xdut.xbias.vgp)={vdd-0.536} v(xdut.xbias.vgw)=0.158 v(xdut.xbias.vgn)=0.381
++ v(xdut.xbias.vgc)=0.473 v(xdut.xbias.tap)=0.051 v(xdut.xbias.run)={vdd}
++ v(xdut.xcurv.ptat_p)={vdd-0.299} v(xdut.xcurv.scm_gate)={vdd-0.458} v(xdut.xcurv.scm_tap)={vdd-0.068}
++ v(xdut.xcurv.ptat_n)=0.16 v(xdut.xcurv.ptat_cas)=0.31 v(xdut.xcurv.start_gate)={vdd}
++ v(xdut.ib_curv)={vdd-0.285} v(xdut.ib_fvs)={vdd-0.575} v(xdut.ib_mir)={vdd-0.535}
++ v(xdut.xfvs.tail)={vdd-0.28} v(xdut.xfvs.d1)=0.176 v(xdut.icorr)=0.182 v(xdut.xfvs.vs)=0.635
+.control
+save all @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids]
+op
+
+* Check that every loop runs
+let ptat_na = abs(@n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids]) * 1e9
+let out_na = i(vm0) * 1e9
+echo "mismatch: IPTAT loop $&ptat_na nA, output $&out_na nA"
+if ptat_na < 5 or out_na < 50
+  echo "Error: a self-biased loop is not running"
+end
+let vfloat_mv = (v(vfp) - v(vfn)) * 1e3
+echo "vfloat_mv = $&vfloat_mv"
+.endc
 
 .end

@@ -1,8 +1,9 @@
 * Loop gain of the self-biased loops
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../cir/tm_bias.sp
+.include ../cir/tm_curv.sp
 .param vdd=1.2
-.option method=gear maxord=1 reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -40,6 +41,38 @@ cbdead_vgc xbdead.vgc 0 1
 .nodeset v(xbdead.vgp)={vdd-0.5} v(xbdead.vgw)=0.18 v(xbdead.vgn)=0.4
 + v(xbdead.vgc)=0.45 v(xbdead.tap)=0.05 v(xbdead.run)={vdd}
 
+* ---- tm_curv IPTAT loop ---------------------------------------------------
+* Measured at the nMOS gate line ptat_n of the IPTAT loop, which every path of
+* the loop passes through (through the pair on ptat_p and through the triode
+* device on scm_gate). Each copy of tm_curv gets its own tm_bias for ib_curv,
+* and icorr feeds an nMOS diode as in tm_fvs. In the dead copy the two lines
+* that ptat_n drives, ptat_p and scm_gate, are held at AC ground.
+xbptat_cl vdd 0 pd fvs_pcl curv_pcl mir_pcl tm_bias
+xlfvs_pcl fvs_pcl fvs_pcl vdd vdd sg13_lv_pmos w=1u l=4u
+xlmir_pcl mir_pcl mir_pcl vdd vdd sg13_lv_pmos w=1u l=4u
+xcptat_cl vdd 0 pd en_ptat curv_pcl icorr_pcl tm_curv
+xmd2_pcl icorr_pcl icorr_pcl 0 0 sg13_lv_nmos w=10u l=5u
+icptat_cl 0 xcptat_cl.ptat_n dc 0 ac 1
+.nodeset v(xbptat_cl.vgp)={vdd-0.5} v(xbptat_cl.vgw)=0.18 v(xbptat_cl.vgn)=0.4
++ v(xbptat_cl.vgc)=0.45 v(xbptat_cl.tap)=0.05 v(xbptat_cl.run)={vdd}
+.nodeset v(xcptat_cl.ptat_p)={vdd-0.32} v(xcptat_cl.scm_gate)={vdd-0.43}
++ v(xcptat_cl.scm_tap)={vdd-0.05} v(xcptat_cl.ptat_n)=0.18 v(xcptat_cl.ptat_cas)=0.36
++ v(xcptat_cl.start_gate)={vdd}
+xbptat_dead vdd 0 pd fvs_pdead curv_pdead mir_pdead tm_bias
+xlfvs_pdead fvs_pdead fvs_pdead vdd vdd sg13_lv_pmos w=1u l=4u
+xlmir_pdead mir_pdead mir_pdead vdd vdd sg13_lv_pmos w=1u l=4u
+xcptat_dead vdd 0 pd en_ptat curv_pdead icorr_pdead tm_curv
+xmd2_pdead icorr_pdead icorr_pdead 0 0 sg13_lv_nmos w=10u l=5u
+icptat_dead 0 xcptat_dead.ptat_n dc 0 ac 1
+cptat_dead_p xcptat_dead.ptat_p 0 1
+cptat_dead_scm xcptat_dead.scm_gate 0 1
+.nodeset v(xbptat_dead.vgp)={vdd-0.5} v(xbptat_dead.vgw)=0.18 v(xbptat_dead.vgn)=0.4
++ v(xbptat_dead.vgc)=0.45 v(xbptat_dead.tap)=0.05 v(xbptat_dead.run)={vdd}
+.nodeset v(xcptat_dead.ptat_p)={vdd-0.32} v(xcptat_dead.scm_gate)={vdd-0.43}
++ v(xcptat_dead.scm_tap)={vdd-0.05} v(xcptat_dead.ptat_n)=0.18 v(xcptat_dead.ptat_cas)=0.36
++ v(xcptat_dead.start_gate)={vdd}
+ven_ptat en_ptat 0 {vdd}
+
 .control
 set noaskquit
 echo "stability: operating point and AC sweep"
@@ -68,6 +101,28 @@ else
   echo "stability: tm_bias peak $&peak_bias_db dB, $&low_bias_db dB at 1 Hz"
   if peak_bias > peak
     let peak = peak_bias
+  end
+end
+
+* ---- tm_curv IPTAT loop ---------------------------------------------------
+let ptat_cl_na = @n.xcptat_cl.xptat_diode.nsg13_lv_pmos[ids]*1e9
+let ptat_dead_na = @n.xcptat_dead.xptat_diode.nsg13_lv_pmos[ids]*1e9
+echo "stability: IPTAT loop diode current $&ptat_cl_na nA and $&ptat_dead_na nA"
+let peak_ptat = -1
+if abs(ptat_cl_na) < 10 or abs(ptat_cl_na) > 100 or abs(ptat_dead_na) < 10 or abs(ptat_dead_na) > 100
+  echo "error: the IPTAT loop of tm_curv is not at its operating point"
+else
+  let rr_ptat = mag(v(xcptat_dead.ptat_n)/v(xcptat_cl.ptat_n) - 1)
+  let peak_ptat = vecmax(rr_ptat)
+end
+if peak_ptat <= 0
+  echo "error: no loop gain for the IPTAT loop"
+  let failures = failures + 1
+else
+  let peak_ptat_db = 20*log10(peak_ptat)
+  echo "stability: IPTAT loop peak $&peak_ptat_db dB"
+  if peak_ptat > peak
+    let peak = peak_ptat
   end
 end
 
