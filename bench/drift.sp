@@ -8,7 +8,7 @@
 .include ../cir/tm_core.sp
 .include load.inc
 .param vdd=1.2
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 trtol=1 rshunt=1e12
 
 * supplies
 vdd vdd 0 {vdd}

@@ -3,7 +3,7 @@
 .include ../cir/tm_bias.sp
 .include ../cir/tm_curv.sp
 .param vdd=1.2
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 trtol=1 rshunt=1e12
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -117,4 +117,12 @@ xkc vgc pd vss vss sg13_lv_nmos w=0.15u l=0.13u $ parks the cascode line, short 
 * below 1 nA. Its drop at 100 nA is below 1 mV.
 xsw cs pdb cas vss sg13_lv_nmos w=0.3u l=0.13u $ short for low leakage
 
+* Estimated wiring
+cw1 vgp vss 10f
+cw2 vgn vss 10f
+cw3 vgw vss 5f
+cw4 vgc vss 5f
+cw5 tap vss 3f
+cw6 run vss 2f
+
 .ends tm_bias

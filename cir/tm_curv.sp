@@ -109,4 +109,14 @@ xpark_ref_cas ref_cas stop vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum length
 xpark_ptat_n ptat_n stop vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum length leaks least
 xpark_ptat_cas ptat_cas stop vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum length leaks least
 
+* Estimated wiring
+cw1 ib_curv vss 10f
+cw2 ptat_p vss 5f
+cw3 ptat_n vss 5f
+cw4 scm_gate vss 3f
+cw5 ref_n vss 5f
+cw6 out_low vss 3f
+cw7 out_high vss 3f
+cw8 out_sum vss 3f
+
 .ends tm_curv

@@ -44,4 +44,11 @@ xdp pdb pd vdd vdd sg13_lv_pmos w=0.15u l=1u $ pd inverter, long for low leakage
 xdn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u $ pd inverter, minimum size
 xkp ib_mir pdb vdd vdd sg13_lv_pmos w=0.15u l=1u $ parks the mirror line at vdd, long for low leakage
 
+* Estimated wiring
+cw1 ib_mir vss 10f
+cw2 sw0 vss 2f
+cw3 sw1 vss 2f
+cw4 sw2 vss 2f
+cw5 sw3 vss 2f
+
 .ends tm_mirror

@@ -1,19 +1,19 @@
 # Error budget
 
-The budget was written before sizing and every later run is held against it. The floating voltage vf is budgeted in microvolts at the lowest corner value, so that a contributor keeps its share when vf moves over the corners. The figures in the right-hand columns come from the runs named in the README's table of results.
+The budget takes the plan's split, which was set before sizing, and the runs are held against it in the last section. The floating voltage vf is budgeted in microvolts at the lowest corner value, so that a contributor keeps its share when vf moves over the corners.
 
 ## Drift
 
-The specification's row allows ±1.0% of the 25 C value from 0 to 70 C at every corner. The lowest corner vf is at ff_hot, about 12 mV, so the budget is ±120 µV.
+The specification's row allows ±1.0% of the 25 C value from 0 to 70 C at every corner. The lowest corner vf is at ff_hot, about 10 mV, so the budget is ±100 µV. The table keeps the plan's shares, scaled to that total.
 
 | Contributor | Budget | How it is held |
 |---|---|---|
-| Residual curvature after correction, typical | ±40 µV | The uncorrected curve is nulled in slope and left slightly convex, so the corrector only pulls its ends down |
-| Corrector corner error (crossover shift, gain) | ±25 µV | IPTAT/IREF1 tracks over the corners, crossovers within ±5 K, end currents below 1 nA |
-| Process spread of the linear coefficient, untrimmed | ±25 µV | Geometric terms chosen at all three corners at once, with the real temperature law of Ibias |
-| Supply and Ibias drift | ±10 µV | vf moves about 1.2 mV for each e-fold of the bias current, and Ibias moves 1.2% over the rail |
-| Extraction (junctions, wiring, drawn geometry) | ±10 µV | Not measured yet, tm_fvs is not drawn |
-| Margin | ±10 µV | |
+| Residual curvature after correction, typical | ±33 µV | The uncorrected curve is nulled in slope and left slightly convex, so the corrector only pulls its ends down |
+| Corrector corner error (crossover shift, gain) | ±21 µV | IPTAT/IREF1 tracks over the corners, crossovers within ±5 K, end currents below 1 nA |
+| Process spread of the linear coefficient, untrimmed | ±21 µV | Geometric terms chosen at all three corners at once, with the real temperature law of Ibias |
+| Supply and Ibias drift | ±8 µV | vf moves about 1.2 mV for each e-fold of the bias current, and Ibias moves 1.2% over the rail |
+| Extraction (junctions, wiring, drawn geometry) | ±8 µV | Not measured yet, tm_fvs is not drawn |
+| Margin | ±9 µV | |
 
 The bias current of tm_bias rises about 9% from 0 to 70 C, not falling as the plan assumed, because the kit's self-cascode follows the mobility less than VT squared. The slope of vf was nulled against that measured law.
 
@@ -31,7 +31,7 @@ The row allows a sigma of 5% of the mean at 25 C, 0.75 mV at 15 mV. The target i
 | M4 (nMOS) | 164 | 0.30 mV |
 | Feed copies into MD1 and MD2 (0.45% in current) | 2 × 80 | 0.15 mV |
 | Ibias mismatch (15% sigma) through the current sensitivity of vf | | 0.18 mV |
-| Total | | 0.59 mV |
+| Total by hand | | 0.59 mV |
 
 Every size-effect device is built of at least eight instances at L of 2 µm or more, so the per-instance draws of length and width (2 nm and 4 nm) average out.
 
@@ -68,3 +68,18 @@ Power-down is budgeted at 20 nA at ff_hot against the 50 nA row. Every path from
 | tm_fvs feeds | pMOS copy at 0.15 V overdrive above the MD node | more than 0.3 V |
 | tm_bias loop | pMOS diode, nMOS pair in weak inversion | 0.118 V on the pair diode |
 | tm_mirror output | pMOS source, switch, load diode | 0.37 V |
+
+## Check against the runs
+
+These figures are schematic, from the whole sign-off run named in the README.
+
+| Item | Budget | Run |
+|---|---|---|
+| Drift at tt, corrector on | ±33 µV (residual) | 0.21%, 30 µV |
+| Drift at ss_cold and ff_hot, corrector on | ±100 µV at 10 mV | 0.54% of 18.5 mV (99 µV), 0.55% of 10.3 mV (57 µV) |
+| Mismatch sigma | 0.55 mV target, 0.75 mV row | 0.63 mV (4.5% of the mean), 0.68 mV with the corrector off |
+| Wake at ss_cold, 0 C | 50 µs | 9 µs; the worst case is 23 µs at tt, 0 C, set by icorr |
+| Supply current at tt | 2.4 µA | 2.34 µA |
+| Power-down at ff_hot, 70 C | 20 nA | 17.6 nA |
+
+The drift at ss_cold and ff_hot uses the whole budget. The corner spread of the linear coefficient is about ±1.5 µV/K, three times its share, and the early high crossover at ff_hot takes the corrector's share. Mismatch is above its target. The spread with the corrector off shows that it comes from the floating source and the bias level, not from the corrector.

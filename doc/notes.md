@@ -16,7 +16,7 @@ A DC temperature sweep of the whole core gave vf near 0 at some points, and an o
 
 ## Timestep too small at pin edges and supply ramps
 
-Transients stopped with 'timestep too small' at the pd edge and during the 1 ms supply ramp, at a different corner each time. The core runs on pA to nA currents, below ngspice's default absolute current tolerance of 1 pA, and the pin nodes had only gate charge. The benches now give every pin 50 fF of wire to the core, and the runs use abstol 1e-15, chgtol 1e-16, first-order gear integration and a 1 TΩ shunt on every node. The shunt draws about 1 pA a node, which is below every figure read.
+Transients stopped with 'timestep too small' at the pd edge and during the 1 ms supply ramp, at a different corner each time. The core runs on pA to nA currents, below ngspice's default absolute current tolerance of 1 pA, and the pin nodes had only gate charge. The benches now give every pin 50 fF of wire to the core, and the runs use abstol 1e-15, chgtol 1e-16, trtol 1 and a 1 TΩ shunt on every node. The shunt draws about 1 pA a node, which is below every figure read. First-order gear integration also cured the failures, but it made the wake bench at ss_cold take 12 minutes, so it was dropped. The 1 ms ramp of the startup bench stays the most fragile run: adding 3 to 10 fF of wiring inside the blocks made it fail once more at ff_hot, 70 C, before trtol 1 was added.
 
 ## Corrector too strong
 
