@@ -61,7 +61,9 @@ the bench or run that covers it now.
      - Crossovers and correction size do not track vf over the corners.
      - high
      - Drift budget in uV at the lowest corner vf with a line for the
-       corrector's corner error, crossovers held within 5 K over the corners.
+       corrector's corner error. The crossovers are not yet held within 5 K
+       (48 C at tt, 38 C at ff_hot, no low crossover at ss_cold), so the hot
+       gain is kept at 0.02 and the drift row is met at every corner.
      - drift row at ss_cold and ff_hot, ``bench/curv.sp`` crossovers
    * - DR-7
      - The sequencer raised ready with the enables, while iout was still 0.
@@ -74,7 +76,8 @@ the bench or run that covers it now.
        29% of 30-sample seed sets read above it.
      - high
      - Larger devices, a target of 0.55 mV, every size-effect device built of
-       at least eight instances at L of 0.5 um or more.
+       at least eight instances at L of 0.5 um or more. The 30 samples give
+       0.63 mV (4.5% of the mean), above the target and inside the row.
      - ``mismatch_sigma`` row (30 samples)
    * - DR-9
      - At ss_cold and 1.1 V the pair stack and the tm_bias loop needed 1.10 V.
