@@ -116,7 +116,7 @@ xm3i m3h vfn m3i vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
 xm3j m3i vfn vss vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
 
 * M4, K4 = 10.8/18
-* Nine 10.8/2 devices in series. Five have twenty 0.54 um fingers and four
+* Nine 10.8/2 devices in series. Four have twenty 0.54 um fingers and five
 * have eighteen 0.6 um fingers. The split trims the slope of vf by the
 * narrow-width term without touching K4, which closes the product rule
 * K3*K2*KD2 = K4*K1*KD1 exactly (0.4*1.875*4/3 = 0.6*1*5/3 = 1).
@@ -124,7 +124,7 @@ xm4a vfp vfp m4a vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
 xm4b m4a vfp m4b vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
 xm4c m4b vfp m4c vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
 xm4d m4c vfp m4d vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
-xm4e m4d vfp m4e vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
+xm4e m4d vfp m4e vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
 xm4f m4e vfp m4f vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
 xm4g m4f vfp m4g vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
 xm4h m4g vfp m4h vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers

@@ -8,7 +8,7 @@ The first search for tm_fvs sizes used single large devices (about 340 µm² eac
 
 ## Bias current rising with temperature
 
-vf moved +3.7 µV/K at tt once tm_fvs ran from the real tm_bias, and the drift was 1.4%. The sizes had been nulled against a bias current falling as T^-0.4, but the kit's self-cascode reference rises about 9% from 0 to 70 C. vf depends on the bias level by about 1.2 mV for each e-fold, because the diodes are in moderate inversion, so the current law enters the slope. The sizes were searched again against the measured law at each corner. M4 is split into instances of two finger widths at the same W/L, which trims the slope by the narrow-width term without touching the product rule.
+vf moved +3.7 µV/K at tt once tm_fvs ran from the real tm_bias, and the drift was 1.4%. The sizes had been nulled against a bias current falling as T^-0.4, but the kit's self-cascode reference rises about 9% from 0 to 70 C. vf depends on the bias level by about 1.2 mV for each e-fold, because the diodes are in moderate inversion, so the current law enters the slope. The sizes were searched again against the measured law at each corner. M4 is split into instances of two finger widths at the same W/L, which trims the slope by the narrow-width term without touching the product rule. Splits of four, five and six narrow instances out of nine gave a worst drift over the three corners of 0.50%, 0.55% and 0.69%, so four were kept.
 
 ## Drift sweep landing in the zero state
 
