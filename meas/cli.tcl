@@ -65,6 +65,18 @@ proc cli::number {value what} {
     return $value
 }
 
+# Read the optional --plot as a plot number from 1, or "" when it is absent
+proc cli::plot_index {options} {
+    if {![dict exists $options plot]} {
+        return ""
+    }
+    set index [dict get $options plot]
+    if {![string is digit -strict $index] || $index < 1} {
+        usage_error "--plot must be a plot number from 1, not \"$index\""
+    }
+    return $index
+}
+
 # Check a figure name as the sign-off tool reads it
 proc cli::figure_name {name what} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {

@@ -130,13 +130,7 @@ proc drift::main {arguments} {
     set reference [cli::number [dict get $options ref-temp] "--ref-temp"]
     set low [cli::number [dict get $options from] "--from"]
     set high [cli::number [dict get $options to] "--to"]
-    set plot_index ""
-    if {[dict exists $options plot]} {
-        set plot_index [dict get $options plot]
-        if {![string is digit -strict $plot_index] || $plot_index < 1} {
-            cli::usage_error "--plot must be a plot number from 1, not \"$plot_index\""
-        }
-    }
+    set plot_index [cli::plot_index $options]
     set reference_name ""
     if {[dict exists $options ref-name]} {
         set reference_name [cli::figure_name [dict get $options ref-name] "--ref-name"]

@@ -137,13 +137,7 @@ proc settle::main {arguments} {
     cli::require $options raw release signal
     set name [cli::figure_name [dict get $options name] "figure name"]
     set release [cli::number [dict get $options release] "--release"]
-    set plot_index ""
-    if {[dict exists $options plot]} {
-        set plot_index [dict get $options plot]
-        if {![string is digit -strict $plot_index] || $plot_index < 1} {
-            cli::usage_error "--plot must be a plot number from 1, not \"$plot_index\""
-        }
-    }
+    set plot_index [cli::plot_index $options]
 
     # Collect the signals
     set signals {}
