@@ -77,7 +77,7 @@ the bench or run that covers it now.
      - high
      - Larger devices, a target of 0.55 mV, every size-effect device built of
        at least eight instances at L of 0.5 um or more. The 30 samples give
-       0.63 mV (4.5% of the mean), above the target and inside the row.
+       0.63 mV (4.46% of the mean), above the target and inside the row.
      - ``mismatch_sigma`` row (30 samples)
    * - DR-9
      - At ss_cold and 1.1 V the pair stack and the tm_bias loop needed 1.10 V.

@@ -75,11 +75,11 @@ These figures are schematic, from the whole sign-off run named in the README.
 
 | Item | Budget | Run |
 |---|---|---|
-| Drift at tt, corrector on | ±33 µV (residual) | 0.21%, 30 µV |
-| Drift at ss_cold and ff_hot, corrector on | ±100 µV at 10 mV | 0.54% of 18.5 mV (99 µV), 0.55% of 10.3 mV (57 µV) |
-| Mismatch sigma | 0.55 mV target, 0.75 mV row | 0.63 mV (4.5% of the mean), 0.68 mV with the corrector off |
-| Wake at ss_cold, 0 C | 50 µs | 9 µs; the worst case is 23 µs at tt, 0 C, set by icorr |
+| Drift at tt, corrector on | ±33 µV (residual) | 0.31%, 45 µV |
+| Drift at ss_cold and ff_hot, corrector on | ±100 µV at 10 mV | 0.49% of 18.4 mV (91 µV), 0.50% of 10.5 mV (53 µV) |
+| Mismatch sigma | 0.55 mV target, 0.75 mV row | 0.63 mV (4.5% of the mean) |
+| Wake at ss_cold, 0 C | 50 µs | 9 µs; the worst case is 24.5 µs at tt, 0 C, set by icorr |
 | Supply current at tt | 2.4 µA | 2.34 µA |
 | Power-down at ff_hot, 70 C | 20 nA | 17.6 nA |
 
-The drift at ss_cold and ff_hot uses the whole budget. The corner spread of the linear coefficient is about ±1.5 µV/K, three times its share, and the early high crossover at ff_hot takes the corrector's share. Mismatch is above its target. The spread with the corrector off shows that it comes from the floating source and the bias level, not from the corrector.
+The drift at ss_cold and ff_hot uses the whole budget. The corner spread of the linear coefficient is about ±1.5 µV/K, three times its share, and the early high crossover at ff_hot takes the corrector's share. Mismatch is above its target. A rerun of the 30 samples with the corrector off, on the design before the last trim of M4, gave 0.68 mV against 0.63 mV with it on, so the spread comes from the floating source and the bias level, not from the corrector.

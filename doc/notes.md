@@ -20,12 +20,12 @@ Transients stopped with 'timestep too small' at the pd edge and during the 1 ms 
 
 ## Corrector too strong
 
-The first cut of tm_curv gave 0.9 nA at 0 C and 1.6 nA at 70 C into MD2. That pulled the ends of vf down by 0.2 mV, four times the bow it was meant to remove, and the drift rose to 1.3% at ff_hot. The output gains were cut to 0.2 at the cold end and 0.02 at the hot end, set from the drift with the corrector off at all three corners.
+The first cut of tm_curv gave 0.9 nA at 0 C and 1.6 nA at 70 C into MD2. That pulled the ends of vf down by 0.2 mV, four times the bow it was meant to remove, and the drift rose to 3.8% at ff_hot. Output gains of 0.2 and 0.08 still left 1.26% at ff_hot, because the high crossover comes early there. The gains are now 0.2 at the cold end and 0.02 at the hot end, set from the drift with the corrector off at all three corners.
 
 ## Crossovers that do not track over the corners
 
-The high crossover is at 48 C at tt but 38 C at ff_hot, and at ss_cold IPTAT is already above IREF1 at 0 C, so there is no cold correction there. The ratio IPTAT/IREF1 moves by a different offset and slope at each corner, because tm_bias moves -9% and +7% while the pMOS loop moves -5% and +6%. A loop closer to weak inversion tracked better but had a loop gain of -3.1 dB. This is still open against the ±5 K target of the review. The hot-end gain is kept low so that the early crossover costs at most 0.2% at ff_hot.
+The high crossover is at 48 C at tt but 38 C at ff_hot, and at ss_cold IPTAT is already above IREF1 at 0 C, so there is no cold correction there. The ratio IPTAT/IREF1 moves by a different offset and slope at each corner, because tm_bias moves -9% and +7% while the pMOS loop moves -5% and +6%. A loop closer to weak inversion tracked better but had a loop gain of -3.1 dB. This is still open against the ±5 K target of the review. The hot-end gain is kept low so that the early crossover costs at most 0.3% at ff_hot.
 
 ## Corrector spread under mismatch
 
-Under the kit's mismatch the ratio IPTAT/IREF1 at 25 C spreads from 0.68 to 1.59 over 30 samples, because IREF1 carries the 15% sigma of the tm_bias current and the IPTAT loop adds its own. In the outlying samples a comparator is on at 25 C, which adds 0.1 to 0.5 mV to the spread of vf and up to 2.1% of drift. The mismatch row is met (4.5% of the mean against 5%), but two samples miss the 2% stretch row for drift.
+Under the kit's mismatch the ratio IPTAT/IREF1 at 25 C spreads from 0.68 to 1.59 over 30 samples, because IREF1 carries the 15% sigma of the tm_bias current and the IPTAT loop adds its own. In the outlying samples a comparator is on at 25 C, which shifts vf by up to 0.5 mV in those samples and gives up to 2.2% of drift. The mismatch row is met (4.46% of the mean against 5%), but two samples miss the 2% stretch row for drift.
