@@ -45,17 +45,9 @@ xloadb1 ioutb1 0 tm_load_diode
 xloadb2 ioutb2 0 tm_load_diode
 xloadb3 ioutb3 0 tm_load_diode
 
-* Started state
-* The core has three self-biased loops, and an operating point from scratch
-* can land in their zero state. The sweep starts from guesses near the
-* running state, taken from the end of a wake transient at tt, and the check
-* below fails the run at any point where a loop is not running.
-.nodeset v(xdut.xbias.vgp)={vdd-0.536} v(xdut.xbias.vgw)=0.158 v(xdut.xbias.vgn)=0.381
-+ v(xdut.xbias.vgc)=0.473 v(xdut.xbias.tap)=0.051 v(xdut.xbias.run)={vdd}
-+ v(xdut.xcurv.ptat_p)={vdd-0.299} v(xdut.xcurv.scm_gate)={vdd-0.458} v(xdut.xcurv.scm_tap)={vdd-0.068}
-+ v(xdut.xcurv.ptat_n)=0.16 v(xdut.xcurv.ptat_cas)=0.31 v(xdut.xcurv.start_gate)={vdd}
-+ v(xdut.ib_curv)={vdd-0.285} v(xdut.ib_fvs)={vdd-0.575} v(xdut.ib_mir)={vdd-0.535}
-+ v(xdut.xfvs.tail)={vdd-0.28} v(xdut.xfvs.d1)=0.176 v(xdut.icorr)=0.182 v(xdut.xfvs.vs)=0.635
+.include started.inc
+
+* running-state guesses for the core with the corrector off
 .nodeset v(xoff.xbias.vgp)={vdd-0.536} v(xoff.xbias.vgw)=0.158 v(xoff.xbias.vgn)=0.381
 + v(xoff.xbias.vgc)=0.473 v(xoff.xbias.tap)=0.051 v(xoff.xbias.run)={vdd}
 + v(xoff.ib_curv)={vdd} v(xoff.ib_fvs)={vdd-0.575} v(xoff.ib_mir)={vdd-0.535}
