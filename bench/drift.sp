@@ -1,14 +1,6 @@
 * drift: floating voltage from 0 to 70 C, corrector on and off
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../cir/tm_bias.sp
-.include ../cir/tm_fvs.sp
-.include ../cir/tm_curv.sp
-.include ../cir/tm_mirror.sp
-.include ../cir/tm_core.sp
-.include load.inc
-.param vdd=1.2
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 trtol=1 rshunt=1e12
+.include setup.inc
 
 * supplies
 vdd vdd 0 {vdd}
