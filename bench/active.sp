@@ -1,5 +1,6 @@
 * active: supply current with four outputs on
 
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include setup.inc
 
 * supplies

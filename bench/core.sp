@@ -1,5 +1,6 @@
 * core: whole core after wake-up, outputs swapped halfway
 
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include setup.inc
 
 * supplies

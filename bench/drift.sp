@@ -1,5 +1,6 @@
 * drift: floating voltage from 0 to 70 C, corrector on and off
 
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include setup.inc
 
 * supplies

@@ -1,5 +1,6 @@
 * mismatch: floating voltage of one sample at 25 C
 
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include setup.inc
 
 * supplies

@@ -1,5 +1,6 @@
 * pd: supply current in power-down after a sample
 
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include setup.inc
 
 * supplies

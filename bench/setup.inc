@@ -1,6 +1,5 @@
-* models, blocks and options shared by the core benches
+* blocks and options shared by the core benches
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../cir/tm_bias.sp
 .include ../cir/tm_fvs.sp
 .include ../cir/tm_curv.sp

@@ -1,5 +1,6 @@
 * startup: output current and IPTAT after fast and slow supply ramps
 
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include setup.inc
 
 * Fast ramp

@@ -1,5 +1,6 @@
 * supply: floating voltage across the always-on rail
 
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include setup.inc
 
 * supplies

@@ -1,5 +1,6 @@
 * wake: pd release to settled floating voltage and bias currents
 
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include setup.inc
 
 * Reference core
