@@ -29,3 +29,7 @@ The high crossover is at 48 C at tt but 38 C at ff_hot, and at ss_cold IPTAT is 
 ## Corrector spread under mismatch
 
 Under the kit's mismatch the ratio IPTAT/IREF1 at 25 C spreads from 0.68 to 1.59 over 30 samples, because IREF1 carries the 15% sigma of the tm_bias current and the IPTAT loop adds its own. In the outlying samples a comparator is on at 25 C, which shifts vf by up to 0.5 mV in those samples and gives up to 2.2% of drift. The mismatch row is met (4.46% of the mean against 5%), but two samples miss the 2% stretch row for drift.
+
+## Kit models not loaded from a shared include
+
+Moving the common lines of the core benches into `bench/setup.inc` stopped the decks from running by hand with 'unknown subckt sg13_lv_pmos', while the sign-off runs still passed because the tool supplies the models itself. ngspice does not load a `.lib` section from an included file. The `.lib` line of the models stays in each deck, and only the blocks, loads and options are shared.
