@@ -20,7 +20,7 @@ The floating voltage is the circuit of Ueno et al. (Floating reference voltage c
 
 Every figure below is from the schematic (transistors with kit junction areas and estimated wire loads), from the whole `signoff run signoff/core.toml` named under the table. The drift rows of the specification are for the extracted core. tm_fvs is not drawn yet, so they are met on the schematic only.
 
-The run is `make check` (the whole `signoff run signoff/core.toml`) on a clean clone of commit bc336a7, on 2026-12-24, and the run of commit 7754e7a gave the same figures. Its verdict was SIGNOFF OPEN: every row below that has a figure is met, and the open rows are on the pending list.
+The run is `make check` (the whole `signoff run signoff/core.toml`) on a clean clone of commit bc336a7, on 2026-12-24. The last whole run, on a clean clone of commit 955ea52, gave the same figures. Its verdict was SIGNOFF OPEN: every row below that has a figure is met, and the open rows are on the pending list.
 
 | Row | Limit | Worst | Where | Range over the runs |
 |---|---|---|---|---|
