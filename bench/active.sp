@@ -28,13 +28,29 @@ xdut vdd 0 pd corr_en en0 en1 en2 en3 vfp vfn iout0 iout1 iout2 iout3 tm_core
 
 * next stages
 xpair vddl 0 vfp vfn tm_load_pair
-xload0 iout0 0 tm_load_diode
+vm0 iout0 load0 0
+xload0 load0 0 tm_load_diode
 xload1 iout1 0 tm_load_diode
 xload2 iout2 0 tm_load_diode
 xload3 iout3 0 tm_load_diode
 
-.tran 0.2u 200u
-.meas tran idd avg i(vdd) from=170u to=200u
-.meas tran idd_ua param='-idd*1e6'
+.control
+tran 0.2u 200u
+
+* Check the running state in the window of the current
+let vf = v(vfp) - v(vfn)
+meas tran vf_run avg vf from=170u to=200u
+meas tran iout_run avg i(vm0) from=170u to=200u
+let vf_mv = vf_run * 1e3
+let iout_na = iout_run * 1e9
+echo "active: vf $&vf_mv mV, output $&iout_na nA"
+if vf_mv < 5 or vf_mv > 30 or iout_na < 50 or iout_na > 200
+  echo "Error: the core is not in its running state"
+end
+
+meas tran idd avg i(vdd) from=170u to=200u
+let idd_ua = -idd * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
 
 .end

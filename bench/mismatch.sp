@@ -31,7 +31,7 @@ xload3 iout3 0 tm_load_diode
 .include started.inc
 
 .control
-save all @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids]
+save all @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids] @n.xdut.xcurv.xref_low.nsg13_lv_pmos[ids]
 op
 
 * Check that every loop runs
@@ -43,6 +43,11 @@ if ptat_na < 5 or out_na < 50
 end
 let vfloat_mv = (v(vfp) - v(vfn)) * 1e3
 echo "vfloat_mv = $&vfloat_mv"
+echo "iout_na = $&out_na"
+
+* IPTAT against IREF1 as the low comparator sees it (7 units against 4)
+let iptat_ratio = 1.75 * @n.xdut.xcurv.xptat_diode.nsg13_lv_pmos[ids] / @n.xdut.xcurv.xref_low.nsg13_lv_pmos[ids]
+echo "iptat_ratio = $&iptat_ratio"
 .endc
 
 .end

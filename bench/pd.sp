@@ -28,13 +28,29 @@ xdut vdd 0 pd corr_en en0 en1 en2 en3 vfp vfn iout0 iout1 iout2 iout3 tm_core
 
 * next stages
 xpair vddl 0 vfp vfn tm_load_pair
-xload0 iout0 0 tm_load_diode
+vm0 iout0 load0 0
+xload0 load0 0 tm_load_diode
 xload1 iout1 0 tm_load_diode
 xload2 iout2 0 tm_load_diode
 xload3 iout3 0 tm_load_diode
 
-.tran 0.2u 400u
-.meas tran idd avg i(vdd) from=350u to=400u
-.meas tran idd_na param='-idd*1e9'
+.control
+tran 0.2u 400u
+
+* Check that the sample ran before power-down
+let vf = v(vfp) - v(vfn)
+meas tran vf_run avg vf from=80u to=100u
+meas tran iout_run avg i(vm0) from=80u to=100u
+let vf_mv = vf_run * 1e3
+let iout_na = iout_run * 1e9
+echo "pd: vf $&vf_mv mV, output $&iout_na nA before power-down"
+if vf_mv < 5 or vf_mv > 30 or iout_na < 50 or iout_na > 200
+  echo "Error: the core did not reach its running state during the sample"
+end
+
+meas tran idd avg i(vdd) from=350u to=400u
+let idd_na = -idd * 1e9
+echo "idd_na = $&idd_na"
+.endc
 
 .end

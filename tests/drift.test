@@ -188,4 +188,115 @@ test drift-4.8 {usage errors fail} -body {
     set results
 } -result {1 {drift: option --signal is required} 1 {drift: --from must be a number, not "cold"} 1 {drift: unknown option "--colour"} 1 {drift: option --signal is given twice} 1 {drift: figure name "drift pct" must be a word of letters, digits and underscores} 1 {drift: option --signal needs a value}}
 
+# Lone jumps and transient operating points
+
+# Parabola with one point moved by step_pct percent of its 25 C value
+proc with_jump {temperatures at step_pct} {
+    set values [parabola $temperatures 35.0 5e-6]
+    set base [expr {0.016 * (1.0 + 5e-6 * 100.0)}]
+    set index [lsearch -real $temperatures $at]
+    lset values $index [expr {[lindex $values $index] + $base * $step_pct / 100.0}]
+    return $values
+}
+
+# Offset of the point at temperature t among the jumps found, or "none"
+proc offset_at {found t} {
+    foreach jump $found {
+        if {abs([lindex $jump 0] - $t) < 1e-9} {
+            return [lindex $jump 1]
+        }
+    }
+    return none
+}
+
+test drift-5.1 {lone jump below the reference is found with its size} -body {
+    set values [with_jump $sweep 10.0 0.3]
+    set reference [dict get [drift::measure $sweep $values] reference]
+    offset_at [drift::jumps $sweep $values $reference 0.1] 10.0
+} -match within -result {0.3 0.05}
+
+test drift-5.2 {lone negative jump above the reference is found with its size} -body {
+    set values [with_jump $sweep 52.5 -0.25]
+    set reference [dict get [drift::measure $sweep $values] reference]
+    offset_at [drift::jumps $sweep $values $reference 0.1] 52.5
+} -match within -result {-0.25 0.05}
+
+test drift-5.3 {lone jump at the first point is found against the next two} -body {
+    set values [with_jump $sweep 0.0 0.2]
+    set reference [dict get [drift::measure $sweep $values] reference]
+    offset_at [drift::jumps $sweep $values $reference 0.1] 0.0
+} -match within -result {0.2 0.05}
+
+test drift-5.4 {smooth parabola and a jump under the limit pass} -body {
+    set smooth [parabola $sweep 35.0 5e-6]
+    set small [with_jump $sweep 40.0 0.04]
+    list [drift::jumps $sweep $smooth 0.016 0.1] [drift::jumps $sweep $small 0.016 0.1]
+} -result {{} {}}
+
+test drift-5.5 {order of the sweep points does not change the jump found} -body {
+    set values [with_jump $sweep 10.0 0.3]
+    set forward [drift::jumps $sweep $values 0.016 0.1]
+    set backward [drift::jumps [lreverse $sweep] [lreverse $values] 0.016 0.1]
+    expr {$forward eq $backward}
+} -result 1
+
+test drift-5.6 {command fails on a curve with a lone jump on either side} -body {
+    set results {}
+    foreach {at step pattern} {10.0 0.3 {0.29[0-9]*% at 10 C} 52.5 -0.25 {-0.25[0-9]*% at 52.5 C}} {
+        set path [rawgen::temperature_sweep [scratch_file jump$at.raw] $sweep [with_jump $sweep $at $step]]
+        set run [run_script drift.tcl --raw $path --signal vf]
+        lappend results [dict get $run code] [dict get $run stdout] \
+            [regexp "isolated jump beyond 0.1% of the 25 C value: .*$pattern" [dict get $run stderr]]
+    }
+    set results
+} -result {1 {} 1 1 {} 1}
+
+test drift-5.7 {command fails on a log with a transient operating point} -body {
+    set path [rawgen::temperature_sweep [scratch_file logged.raw] $sweep [parabola $sweep 35.0 5e-6]]
+    set log [scratch_file fallback.log]
+    set channel [open $log w]
+    puts $channel "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"
+    close $channel
+    set run [run_script drift.tcl --raw $path --signal vf --log $log]
+    list [dict get $run code] [dict get $run stdout] [dict get $run stderr]
+} -match glob -result {1 {} {drift: */fallback.log: the operating point converged only through a transient, so the sweep may carry an unsettled node}}
+
+test drift-5.8 {command fails on a missing log and passes a clean one} -body {
+    set path [rawgen::temperature_sweep [scratch_file clean.raw] $sweep [parabola $sweep 35.0 5e-6]]
+    set log [scratch_file clean.log]
+    set channel [open $log w]
+    puts $channel "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+    close $channel
+    set missing [run_script drift.tcl --raw $path --signal vf --log [scratch_file absent.log]]
+    set clean [run_script drift.tcl --raw $path --signal vf --log $log]
+    list [dict get $missing code] [string match "*absent.log does not exist" [dict get $missing stderr]] \
+        [dict get $clean code] [figure [dict get $clean stdout] drift_pct]
+} -result [list 1 1 0 [format %.6g [parabola_drift 35.0 5e-6]]]
+
+# Corrector on against off on the same die
+
+test drift-6.1 {excess is on minus off when the corrector adds drift} -body {
+    set on [rawgen::temperature_sweep [scratch_file on_worse.raw] $sweep [parabola $sweep 35.0 1e-5]]
+    set off [rawgen::temperature_sweep [scratch_file off_better.raw] $sweep [parabola $sweep 35.0 5e-6]]
+    set run [run_script drift.tcl --raw $on --off-raw $off --signal vf]
+    set out [dict get $run stdout]
+    list [dict get $run code] [figure $out drift_pct] [figure $out drift_off_pct] [figure $out corrector_excess_pct]
+} -result [list 0 [format %.6g [parabola_drift 35.0 1e-5]] [format %.6g [parabola_drift 35.0 5e-6]] \
+    [format %.6g [expr {[parabola_drift 35.0 1e-5] - [parabola_drift 35.0 5e-6]}]]]
+
+test drift-6.2 {excess is zero, not negative, when the corrector helps} -body {
+    set on [rawgen::temperature_sweep [scratch_file on_better.raw] $sweep [parabola $sweep 35.0 5e-6]]
+    set off [rawgen::temperature_sweep [scratch_file off_worse.raw] $sweep [parabola $sweep 35.0 1e-5]]
+    set run [run_script drift.tcl --raw $on --off-raw $off --signal vf --off-name off_pct --excess-name excess_pct]
+    set out [dict get $run stdout]
+    list [dict get $run code] [figure $out off_pct] [figure $out excess_pct]
+} -result [list 0 [format %.6g [parabola_drift 35.0 1e-5]] 0]
+
+test drift-6.3 {a jump in the curve with the corrector off fails too} -body {
+    set on [rawgen::temperature_sweep [scratch_file on_smooth.raw] $sweep [parabola $sweep 35.0 5e-6]]
+    set off [rawgen::temperature_sweep [scratch_file off_jump.raw] $sweep [with_jump $sweep 30.0 0.5]]
+    set run [run_script drift.tcl --raw $on --off-raw $off --signal vf]
+    list [dict get $run code] [dict get $run stdout] [string match "*off_jump.raw: vf: isolated jump*0.49*% at 30 C*" [dict get $run stderr]]
+} -result {1 {} 1}
+
 finish
