@@ -21,42 +21,48 @@ xref_high cmp_high ib_curv vdd vdd sg13_lv_pmos w=11u l=4u ng=11 $ IREF2, 11 uni
 
 * Turn IREF1 into a cascoded sink
 xflip_cas ref_cas ref_cas ref_n vss sg13_lv_nmos w=4u l=1u ng=2 $ stacked diode biases the sink cascode
-xflip_diode ref_n ref_n vss vss sg13_lv_nmos w=4u l=4u ng=4 $ four 1u/4u units, long for drain coupling
+xflip_diode ref_n ref_n vss vss sg13_lv_nmos w=8u l=8u ng=4 $ four 2u/8u units, 64 um2 against the offset of the IREF1 copy
 xsink_sw cmp_low run sink_top vss sg13_lv_nmos w=0.15u l=0.13u $ opens the sink in power-down, minimum length for low leakage
 xsink_cas sink_top ref_cas sink_mid vss sg13_lv_nmos w=4u l=1u ng=2 $ same as xflip_cas, holds the sink drain at the diode voltage
-xsink sink_mid ref_n vss vss sg13_lv_nmos w=4u l=4u ng=4 $ 1:1 copy of xflip_diode
+xsink sink_mid ref_n vss vss sg13_lv_nmos w=8u l=8u ng=4 $ 1:1 copy of xflip_diode
 
 * IPTAT loop
 * pMOS self-cascode beta multiplier. The pair sets about 2.6 VT across the triode
 * device, and the current goes as the pMOS mobility times VT^2.
-xtriode scm_tap scm_gate vdd vdd sg13_lv_pmos w=1.4u l=13.1u $ triode half, L sets IPTAT and is trimmed for the 10 C crossover
-xupper scm_gate scm_gate scm_tap vdd sg13_lv_pmos w=1.96u l=13.1u $ 1.4 times the triode W/L
-xptat_diode ptat_p ptat_p vdd vdd sg13_lv_pmos w=4u l=4u ng=4 $ four 1u/4u units, same unit as the comparator source
-xpair ptat_cas ptat_p scm_tap vdd sg13_lv_pmos w=48u l=4u ng=48 $ twelve times xptat_diode keeps the loop gain near 0.6
+xtriode1 scm_tap scm_gate tri1 vdd sg13_lv_pmos w=2.92u l=6.55u $ triode half, four series units for L inside the model's range
+xtriode2 tri1 scm_gate tri2 vdd sg13_lv_pmos w=2.92u l=6.55u $ triode unit, W sets IPTAT and the low crossover
+xtriode3 tri2 scm_gate tri3 vdd sg13_lv_pmos w=2.92u l=6.55u $ triode unit
+xtriode4 tri3 scm_gate vdd vdd sg13_lv_pmos w=2.92u l=6.55u $ triode unit
+xupper1 scm_gate scm_gate up1 vdd sg13_lv_pmos w=4.09u l=6.55u $ upper half, 1.4 times the triode W/L
+xupper2 up1 scm_gate up2 vdd sg13_lv_pmos w=4.09u l=6.55u $ upper unit
+xupper3 up2 scm_gate up3 vdd sg13_lv_pmos w=4.09u l=6.55u $ upper unit
+xupper4 up3 scm_gate scm_tap vdd sg13_lv_pmos w=4.09u l=6.55u $ upper unit
+xptat_diode ptat_p ptat_p vdd vdd sg13_lv_pmos w=8u l=8u ng=4 $ four 2u/8u units, same unit as the comparator source
+xpair ptat_cas ptat_p scm_tap vdd sg13_lv_pmos w=96u l=8u ng=48 $ twelve times xptat_diode keeps the loop gain near 0.6
 xmir_cas_diode ptat_cas ptat_cas ptat_n vss sg13_lv_nmos w=4u l=1u ng=2 $ stacked diode biases the mirror cascodes
-xmir_diode ptat_n ptat_n vss vss sg13_lv_nmos w=2u l=4u ng=2 $ two 1u/4u units per branch
+xmir_diode ptat_n ptat_n vss vss sg13_lv_nmos w=4u l=8u ng=2 $ two 2u/8u units per branch, 32 um2 against the loop's offset
 xsw_scm scm_gate run scm_sw vss sg13_lv_nmos w=0.15u l=0.13u $ opens the branch in power-down, minimum length
 xcas_scm scm_sw ptat_cas scm_mid vss sg13_lv_nmos w=4u l=1u ng=2 $ holds the mirror drain at the diode voltage
-xmir_scm scm_mid ptat_n vss vss sg13_lv_nmos w=2u l=4u ng=2 $ 1:1 copy of xmir_diode
+xmir_scm scm_mid ptat_n vss vss sg13_lv_nmos w=4u l=8u ng=2 $ 1:1 copy of xmir_diode
 xsw_ptat ptat_p run ptat_sw vss sg13_lv_nmos w=0.15u l=0.13u $ opens the branch in power-down, minimum length
 xcas_ptat ptat_sw ptat_cas ptat_mid vss sg13_lv_nmos w=4u l=1u ng=2 $ holds the mirror drain at the diode voltage
-xmir_ptat ptat_mid ptat_n vss vss sg13_lv_nmos w=2u l=4u ng=2 $ 1:1 copy of xmir_diode
+xmir_ptat ptat_mid ptat_n vss vss sg13_lv_nmos w=4u l=8u ng=2 $ 1:1 copy of xmir_diode
 
 * Low comparator: IREF1 - IPTAT below T1
 * Both common-gate devices sit on ib_curv, so cmp_low stays near the diode
 * voltage of the pMOS lines and xsrc_low works at the drain voltage of
 * xptat_diode. Their gates stay off the IPTAT loop because their gate leakage
 * would otherwise feed a comparator state back into the loop.
-xsrc_low cmp_low ptat_p vdd vdd sg13_lv_pmos w=7u l=4u ng=7 $ IPTAT, 7 units against the 10 of IREF1
+xsrc_low cmp_low ptat_p vdd vdd sg13_lv_pmos w=14u l=8u ng=7 $ IPTAT, 7 units against the 10 of IREF1
 xgate_low out_low ib_curv cmp_low vss sg13_lv_nmos w=1u l=0.5u $ common gate passes only the deficit, small gate area for low leakage
-xdiode_low out_low out_low vdd vdd sg13_lv_pmos w=0.3u l=8u ng=2 $ two output units, small for a fast node
+xdiode_low out_low out_low vdd vdd sg13_lv_pmos w=2.4u l=8u ng=4 $ 20 times the output device, gain 0.05
 
 * High comparator: IPTAT - IREF2 above T2
 xsw_high cmp_high run high_top vss sg13_lv_nmos w=0.15u l=0.13u $ opens the sink in power-down, minimum length
 xcas_high high_top ptat_cas high_mid vss sg13_lv_nmos w=4u l=1u ng=2 $ holds the sink drain at the diode voltage
-xsink_high high_mid ptat_n vss vss sg13_lv_nmos w=3.53u l=4u ng=4 $ IPTAT, 4 units narrowed to 0.88u, trimmed for the 50 C crossover
+xsink_high high_mid ptat_n vss vss sg13_lv_nmos w=7.06u l=8u ng=4 $ IPTAT, 4 units narrowed to 1.765u, sets the high crossover
 xgate_high out_high ib_curv cmp_high vss sg13_lv_nmos w=1u l=0.5u $ common gate passes only the deficit, small gate area
-xdiode_high out_high out_high vdd vdd sg13_lv_pmos w=0.75u l=8u ng=5 $ five output units, gain 0.4 for the larger hot difference
+xdiode_high out_high out_high vdd vdd sg13_lv_pmos w=3.6u l=8u ng=8 $ 30 times the output device, gain 0.033
 
 * Bleed on the comparator diodes
 * About 0.2 nA from the reference line ends each comparator diode current in
@@ -70,30 +76,21 @@ xbleed_high2 bleed_high2 ib_curv bleed_high1 vdd sg13_lv_pmos w=0.15u l=4u $ ble
 xbleed_high3 out_high ib_curv bleed_high2 vdd sg13_lv_pmos w=0.15u l=4u $ bleed unit
 
 * Output mirror into icorr
-* The low side drives a string of two 0.15u/10u devices, a gain of 0.2 against
-* the two 0.15u/8u units of xdiode_low. The high side drives a string of eight,
-* a gain of 0.02 against the five units of xdiode_high. The gains come from the
-* drift of vf with the corrector off. The cold end needs about 0.2 nA at tt,
-* and the hot end is kept small because the high crossover comes 10 K early at
-* ff, where the uncorrected vf already falls at the hot end. Repeat a string to
-* scale an end. Each string leaks about 2 pA at ff, 70 C.
-xout_low1 out_low_1 out_low vdd vdd sg13_lv_pmos w=0.15u l=10u $ low output string
-xout_low2 out_sum out_low out_low_1 vdd sg13_lv_pmos w=0.15u l=10u $ low output string
-xout_high1 out_high_1 out_high vdd vdd sg13_lv_pmos w=0.15u l=10u $ high output string
-xout_high2 out_high_2 out_high out_high_1 vdd sg13_lv_pmos w=0.15u l=10u $ high output string
-xout_high3 out_high_3 out_high out_high_2 vdd sg13_lv_pmos w=0.15u l=10u $ high output string
-xout_high4 out_high_4 out_high out_high_3 vdd sg13_lv_pmos w=0.15u l=10u $ high output string
-xout_high5 out_high_5 out_high out_high_4 vdd sg13_lv_pmos w=0.15u l=10u $ high output string
-xout_high6 out_high_6 out_high out_high_5 vdd sg13_lv_pmos w=0.15u l=10u $ high output string
-xout_high7 out_high_7 out_high out_high_6 vdd sg13_lv_pmos w=0.15u l=10u $ high output string
-xout_high8 out_sum out_high out_high_7 vdd sg13_lv_pmos w=0.15u l=10u $ high output string
+* One 0.15u/10u device on each comparator diode sets each end's gain, 0.05 at
+* the cold end and 0.033 at the hot end. A gain is set at the corner where
+* that end of the uncorrected vf bows least, which is ff for both ends: the
+* low crossover comes latest and the high one earliest there. Single devices
+* keep the sub-nA output free of floating nodes inside a series string, which
+* stopped the operating point from converging under some mismatch samples.
+xout_low out_sum out_low vdd vdd sg13_lv_pmos w=0.15u l=10u $ low output, 1/20 of xdiode_low
+xout_high out_sum out_high vdd vdd sg13_lv_pmos w=0.15u l=10u $ high output, 1/30 of xdiode_high
 xout_sw icorr stop out_sum vdd sg13_lv_pmos w=0.15u l=4u $ opens icorr with corr_en low or pd high, long for low leakage
 
 * Start-up of the IPTAT loop
 * Armed by the reference: xarm pulls start_gate low once IREF flows, xkick then
 * feeds the mirror diodes until xsense, a copy of IPTAT, lifts start_gate to vdd.
 xkick ptat_cas start_gate vdd vdd sg13_lv_pmos w=0.15u l=8u $ long to limit the kick below 1 uA
-xsense start_gate ptat_p vdd vdd sg13_lv_pmos w=4u l=4u ng=4 $ 4 units of IPTAT, ten times the arm current
+xsense start_gate ptat_p vdd vdd sg13_lv_pmos w=8u l=8u ng=4 $ 4 units of IPTAT, ten times the arm current
 xarm start_gate ref_n arm_foot vss sg13_lv_nmos w=0.25u l=4u $ about 3 nA copy of IREF1
 xarm_sw arm_foot run vss vss sg13_lv_nmos w=0.15u l=0.13u $ opens the arm path in power-down
 

@@ -36,42 +36,48 @@ xcd2 cd2 ib_fvs cd1 vdd sg13_lv_pmos w=1.25u l=8u $ copy unit
 xcd3 cd3 ib_fvs cd2 vdd sg13_lv_pmos w=1.25u l=8u $ copy unit
 xcd4 icorr ib_fvs cd3 vdd sg13_lv_pmos w=1.25u l=8u $ copy unit
 
-* MD1, KD1 = 20/12
-* Two columns of four 10/3 devices with 5 um fingers. Wide fingers and the
-* stacked 3 um length set the threshold that MD2 is compared with.
-xmd1a1 d1 d1 md1a1 vss sg13_lv_nmos w=10u l=3u ng=2 $ MD1 unit, 5 um fingers
-xmd1a2 md1a1 d1 md1a2 vss sg13_lv_nmos w=10u l=3u ng=2 $ MD1 unit
-xmd1a3 md1a2 d1 md1a3 vss sg13_lv_nmos w=10u l=3u ng=2 $ MD1 unit
-xmd1a4 md1a3 d1 vss vss sg13_lv_nmos w=10u l=3u ng=2 $ MD1 unit
-xmd1b1 d1 d1 md1b1 vss sg13_lv_nmos w=10u l=3u ng=2 $ MD1 unit
-xmd1b2 md1b1 d1 md1b2 vss sg13_lv_nmos w=10u l=3u ng=2 $ MD1 unit
-xmd1b3 md1b2 d1 md1b3 vss sg13_lv_nmos w=10u l=3u ng=2 $ MD1 unit
-xmd1b4 md1b3 d1 vss vss sg13_lv_nmos w=10u l=3u ng=2 $ MD1 unit
+* MD1, KD1 = 40/12.8
+* One column of eight 40/1.6 devices with 5 um fingers. The short units lift
+* the threshold of MD1 against MD2, and the 512 um2 keep its offset small.
+xmd1a mda1 d1 vss vss sg13_lv_nmos w=40u l=1.6u ng=8 $ MD1 unit, 5 um fingers
+xmd1b mda2 d1 mda1 vss sg13_lv_nmos w=40u l=1.6u ng=8 $ MD1 unit
+xmd1c mda3 d1 mda2 vss sg13_lv_nmos w=40u l=1.6u ng=8 $ MD1 unit
+xmd1d mda4 d1 mda3 vss sg13_lv_nmos w=40u l=1.6u ng=8 $ MD1 unit
+xmd1e mda5 d1 mda4 vss sg13_lv_nmos w=40u l=1.6u ng=8 $ MD1 unit
+xmd1f mda6 d1 mda5 vss sg13_lv_nmos w=40u l=1.6u ng=8 $ MD1 unit
+xmd1g mda7 d1 mda6 vss sg13_lv_nmos w=40u l=1.6u ng=8 $ MD1 unit
+xmd1h d1 d1 mda7 vss sg13_lv_nmos w=40u l=1.6u ng=8 $ MD1 unit
 
-* MD2, KD2 = 24/18
-* Four columns of three 6/6 devices with 0.5 um fingers, so the narrow-width
-* threshold rise adds to the size difference. The drain node is the port
-* icorr, where the corrector injects its current.
-xmd2a1 icorr icorr md2a1 vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit, 0.5 um fingers
-xmd2a2 md2a1 icorr md2a2 vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2a3 md2a2 icorr vss vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2b1 icorr icorr md2b1 vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2b2 md2b1 icorr md2b2 vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2b3 md2b2 icorr vss vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2c1 icorr icorr md2c1 vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2c2 md2c1 icorr md2c2 vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2c3 md2c2 icorr vss vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2d1 icorr icorr md2d1 vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2d2 md2d1 icorr md2d2 vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
-xmd2d3 md2d2 icorr vss vss sg13_lv_nmos w=6u l=6u ng=12 $ MD2 unit
+* MD2, KD2 = 48/19.2
+* Two columns of six 24/3.2 devices, one with 0.6 um and one with 0.75 um
+* fingers. The narrow-width rise of the threshold sets most of vf and its
+* bow at ff, and the mix of the two widths sets the spread of the slope
+* between ss and tt. The drain is the port icorr, where the corrector
+* injects its current.
+xmd2a1 mdb1 icorr vss vss sg13_lv_nmos w=24u l=3.2u ng=40 $ MD2 unit, 0.6 um fingers
+xmd2a2 mdb2 icorr mdb1 vss sg13_lv_nmos w=24u l=3.2u ng=40 $ MD2 unit, 0.6 um fingers
+xmd2a3 mdb3 icorr mdb2 vss sg13_lv_nmos w=24u l=3.2u ng=40 $ MD2 unit, 0.6 um fingers
+xmd2a4 mdb4 icorr mdb3 vss sg13_lv_nmos w=24u l=3.2u ng=40 $ MD2 unit, 0.6 um fingers
+xmd2a5 mdb5 icorr mdb4 vss sg13_lv_nmos w=24u l=3.2u ng=40 $ MD2 unit, 0.6 um fingers
+xmd2a6 icorr icorr mdb5 vss sg13_lv_nmos w=24u l=3.2u ng=40 $ MD2 unit, 0.6 um fingers
+xmd2b1 mdc1 icorr vss vss sg13_lv_nmos w=24u l=3.2u ng=32 $ MD2 unit, 0.75 um fingers
+xmd2b2 mdc2 icorr mdc1 vss sg13_lv_nmos w=24u l=3.2u ng=32 $ MD2 unit, 0.75 um fingers
+xmd2b3 mdc3 icorr mdc2 vss sg13_lv_nmos w=24u l=3.2u ng=32 $ MD2 unit, 0.75 um fingers
+xmd2b4 mdc4 icorr mdc3 vss sg13_lv_nmos w=24u l=3.2u ng=32 $ MD2 unit, 0.75 um fingers
+xmd2b5 mdc5 icorr mdc4 vss sg13_lv_nmos w=24u l=3.2u ng=32 $ MD2 unit, 0.75 um fingers
+xmd2b6 icorr icorr mdc5 vss sg13_lv_nmos w=24u l=3.2u ng=32 $ MD2 unit, 0.75 um fingers
 
 * Tail line
-* The tail has its own weak-inversion line, fed by one column of MD1, so the
+* The tail has its own weak-inversion line, fed by a half copy of MD1, so the
 * pair keeps its headroom at 1.1 V. Its error is common to I1 and I2.
-xtn1 tail d1 tn1 vss sg13_lv_nmos w=10u l=3u ng=2 $ copy of one MD1 column, 100 nA
-xtn2 tn1 d1 tn2 vss sg13_lv_nmos w=10u l=3u ng=2 $ copy unit
-xtn3 tn2 d1 tn3 vss sg13_lv_nmos w=10u l=3u ng=2 $ copy unit
-xtn4 tn3 d1 vss vss sg13_lv_nmos w=10u l=3u ng=2 $ copy unit
+xtn1 tn1 d1 vss vss sg13_lv_nmos w=20u l=1.6u ng=4 $ half of an MD1 unit, 100 nA
+xtn2 tn2 d1 tn1 vss sg13_lv_nmos w=20u l=1.6u ng=4 $ copy unit
+xtn3 tn3 d1 tn2 vss sg13_lv_nmos w=20u l=1.6u ng=4 $ copy unit
+xtn4 tn4 d1 tn3 vss sg13_lv_nmos w=20u l=1.6u ng=4 $ copy unit
+xtn5 tn5 d1 tn4 vss sg13_lv_nmos w=20u l=1.6u ng=4 $ copy unit
+xtn6 tn6 d1 tn5 vss sg13_lv_nmos w=20u l=1.6u ng=4 $ copy unit
+xtn7 tn7 d1 tn6 vss sg13_lv_nmos w=20u l=1.6u ng=4 $ copy unit
+xtn8 tail d1 tn7 vss sg13_lv_nmos w=20u l=1.6u ng=4 $ copy unit
 xtd tail tail vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ weak-inversion diode
 xt1 vs tail vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ tail unit, four for 400 nA
 xt2 vs tail vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ tail unit
@@ -102,41 +108,32 @@ xm2h vfp icorr vs vdd sg13_lv_pmos w=1.5u l=8u $ M2 unit
 xm2i vfp icorr vs vdd sg13_lv_pmos w=1.5u l=8u $ M2 unit
 xm2j vfp icorr vs vdd sg13_lv_pmos w=1.5u l=8u $ M2 unit
 
-* M3, K3 = 12/30
-* Ten 12/3 devices in series with 2 um fingers.
-xm3a vfn vfn m3a vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit, 2 um fingers
-xm3b m3a vfn m3b vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
-xm3c m3b vfn m3c vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
-xm3d m3c vfn m3d vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
-xm3e m3d vfn m3e vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
-xm3f m3e vfn m3f vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
-xm3g m3f vfn m3g vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
-xm3h m3g vfn m3h vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
-xm3i m3h vfn m3i vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
-xm3j m3i vfn vss vss sg13_lv_nmos w=12u l=3u ng=6 $ M3 unit
+* M3, K3 = 12/36
+* Ten 12/3.6 devices in series, five with 1.5 um and five with 1.2 um fingers.
+xm3a vfn vfn m3a vss sg13_lv_nmos w=12u l=3.6u ng=8 $ M3 unit, 1.5 um fingers
+xm3b m3a vfn m3b vss sg13_lv_nmos w=12u l=3.6u ng=8 $ M3 unit, 1.5 um fingers
+xm3c m3b vfn m3c vss sg13_lv_nmos w=12u l=3.6u ng=8 $ M3 unit, 1.5 um fingers
+xm3d m3c vfn m3d vss sg13_lv_nmos w=12u l=3.6u ng=8 $ M3 unit, 1.5 um fingers
+xm3e m3d vfn m3e vss sg13_lv_nmos w=12u l=3.6u ng=8 $ M3 unit, 1.5 um fingers
+xm3f m3e vfn m3f vss sg13_lv_nmos w=12u l=3.6u ng=10 $ M3 unit, 1.2 um fingers
+xm3g m3f vfn m3g vss sg13_lv_nmos w=12u l=3.6u ng=10 $ M3 unit, 1.2 um fingers
+xm3h m3g vfn m3h vss sg13_lv_nmos w=12u l=3.6u ng=10 $ M3 unit, 1.2 um fingers
+xm3i m3h vfn m3i vss sg13_lv_nmos w=12u l=3.6u ng=10 $ M3 unit, 1.2 um fingers
+xm3j m3i vfn vss vss sg13_lv_nmos w=12u l=3.6u ng=10 $ M3 unit, 1.2 um fingers
 
-* M4, K4 = 10.8/18
-* Nine 10.8/2 devices in series. Four have twenty 0.54 um fingers and five
-* have eighteen 0.6 um fingers. The split trims the slope of vf by the
-* narrow-width term without touching K4, which closes the product rule
-* K3*K2*KD2 = K4*K1*KD1 exactly (0.4*1.875*4/3 = 0.6*1*5/3 = 1).
-xm4a vfp vfp m4a vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
-xm4b m4a vfp m4b vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
-xm4c m4b vfp m4c vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
-xm4d m4c vfp m4d vss sg13_lv_nmos w=10.8u l=2u ng=20 $ M4 unit, 0.54 um fingers
-xm4e m4d vfp m4e vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
-xm4f m4e vfp m4f vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
-xm4g m4f vfp m4g vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
-xm4h m4g vfp m4h vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
-xm4i m4h vfp vss vss sg13_lv_nmos w=10.8u l=2u ng=18 $ M4 unit, 0.6 um fingers
-
-* Estimated wiring
-cw1 d1 vss 10f
-cw2 icorr vss 10f
-cw3 vs vss 8f
-cw4 vfn vss 10f
-cw5 vfp vss 10f
-cw6 ib_fvs vss 15f
-cw7 tail vss 5f
+* M4, K4 = 10.8/21.6
+* Nine 10.8/2.4 devices in series with 0.6 um fingers. The 1.2 times longer
+* units of M3 and M4 lift both diodes clear of their weak-inversion knee at
+* ff and 70 C, which otherwise bends vf down at the hot end. The sizes close
+* the product rule K3*K2*KD2 = K4*K1*KD1 exactly (1/3*1.875*2.5 = 0.5*1*3.125).
+xm4a vfp vfp m4a vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit, 0.6 um fingers
+xm4b m4a vfp m4b vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit
+xm4c m4b vfp m4c vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit
+xm4d m4c vfp m4d vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit
+xm4e m4d vfp m4e vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit
+xm4f m4e vfp m4f vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit
+xm4g m4f vfp m4g vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit
+xm4h m4g vfp m4h vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit
+xm4i m4h vfp vss vss sg13_lv_nmos w=10.8u l=2.4u ng=18 $ M4 unit
 
 .ends
