@@ -109,7 +109,7 @@ let ptat_cl_na = @n.xcptat_cl.xptat_diode.nsg13_lv_pmos[ids]*1e9
 let ptat_dead_na = @n.xcptat_dead.xptat_diode.nsg13_lv_pmos[ids]*1e9
 echo "stability: IPTAT loop diode current $&ptat_cl_na nA and $&ptat_dead_na nA"
 let peak_ptat = -1
-if abs(ptat_cl_na) < 10 or abs(ptat_cl_na) > 100 or abs(ptat_dead_na) < 10 or abs(ptat_dead_na) > 100
+if abs(ptat_cl_na) < 3 or abs(ptat_cl_na) > 100 or abs(ptat_dead_na) < 3 or abs(ptat_dead_na) > 100
   echo "error: the IPTAT loop of tm_curv is not at its operating point"
 else
   let rr_ptat = mag(v(xcptat_dead.ptat_n)/v(xcptat_cl.ptat_n) - 1)

@@ -3,59 +3,88 @@
 .subckt tm_bias vdd vss pd ib_fvs ib_curv ib_mir
 
 * Copy the loop current
-xpd vgp vgp vdd vdd sg13_lv_pmos w=0.5u l=10u $ loop diode, long for flat copies
-xpw vgw vgp vdd vdd sg13_lv_pmos w=0.5u l=10u $ 1:1 copy into the weak-inversion diode
-xpn vgn vgp vdd vdd sg13_lv_pmos w=0.5u l=10u $ 1:1 copy into the self-cascode
-xpc vgc vgp vdd vdd sg13_lv_pmos w=0.5u l=10u $ 1:1 copy into the cascode bias
+* Each pMOS is three long units in series, at the W/L of the first cut, so
+* that the copy errors stay near 1% of the output.
+xpd1 dd1 vgp vdd vdd sg13_lv_pmos w=1.5u l=10u $ loop diode, 45 um2 in three units for matched copies
+xpd2 dd2 vgp dd1 vdd sg13_lv_pmos w=1.5u l=10u $ diode unit
+xpd3 vgp vgp dd2 vdd sg13_lv_pmos w=1.5u l=10u $ diode unit
+xpw1 wd1 vgp vdd vdd sg13_lv_pmos w=1.5u l=10u $ 1:1 copy into the weak-inversion diode
+xpw2 wd2 vgp wd1 vdd sg13_lv_pmos w=1.5u l=10u $ copy unit
+xpw3 vgw vgp wd2 vdd sg13_lv_pmos w=1.5u l=10u $ copy unit
+xpn1 nd1 vgp vdd vdd sg13_lv_pmos w=1.5u l=10u $ 1:1 copy into the self-cascode
+xpn2 nd2 vgp nd1 vdd sg13_lv_pmos w=1.5u l=10u $ copy unit
+xpn3 vgn vgp nd2 vdd sg13_lv_pmos w=1.5u l=10u $ copy unit
+xpc1 cd1 vgp vdd vdd sg13_lv_pmos w=1.5u l=10u $ 1:1 copy into the cascode bias
+xpc2 cd2 vgp cd1 vdd sg13_lv_pmos w=1.5u l=10u $ copy unit
+xpc3 vgc vgp cd2 vdd sg13_lv_pmos w=1.5u l=10u $ copy unit
 
 * Set tap in weak inversion
-xmw vgw vgw vss vss sg13_lv_nmos w=4u l=2u $ weak inversion at 100 nA, 8 um2 for offset
-xmt1 cas vgw tap vss sg13_lv_nmos w=4u l=2u $ six units against one set tap near 2 VT
-xmt2 cas vgw tap vss sg13_lv_nmos w=4u l=2u $ pair unit
-xmt3 cas vgw tap vss sg13_lv_nmos w=4u l=2u $ pair unit
-xmt4 cas vgw tap vss sg13_lv_nmos w=4u l=2u $ pair unit
-xmt5 cas vgw tap vss sg13_lv_nmos w=4u l=2u $ pair unit
-xmt6 cas vgw tap vss sg13_lv_nmos w=4u l=2u $ pair unit
+* The pair sets the current through tap, so its offset is the largest term of
+* the output spread. The units are large and square rather than long, because a
+* lower threshold at long L lets the diode leave saturation near 70 C and bends
+* the temperature law of the current.
+xmw vgw vgw vss vss sg13_lv_nmos w=7u l=7u $ weak inversion at 100 nA, 49 um2 for offset
+xmt1 cas vgw tap vss sg13_lv_nmos w=7u l=7u $ eight units against one set tap near 2.5 VT
+xmt2 cas vgw tap vss sg13_lv_nmos w=7u l=7u $ pair unit
+xmt3 cas vgw tap vss sg13_lv_nmos w=7u l=7u $ pair unit
+xmt4 cas vgw tap vss sg13_lv_nmos w=7u l=7u $ pair unit
+xmt5 cas vgw tap vss sg13_lv_nmos w=7u l=7u $ pair unit
+xmt6 cas vgw tap vss sg13_lv_nmos w=7u l=7u $ pair unit
+xmt7 cas vgw tap vss sg13_lv_nmos w=7u l=7u $ pair unit
+xmt8 cas vgw tap vss sg13_lv_nmos w=7u l=7u $ pair unit
 
 * Level the pair drains
-* The cascode holds the drain of the six units at rep, one replica diode above
+* The cascode holds the drain of the eight units at rep, one replica diode above
 * tap, so both halves of the pair see the same drain voltage. Without it the
 * drain-induced shift of this kit in weak inversion adds about 15% to the rise of
 * the current from 0 to 70 C.
-xmc vgp vgc cs vss sg13_lv_nmos w=1u l=4u $ long against drain coupling, narrow to lift vgc
-xmcr vgc vgc rep vss sg13_lv_nmos w=1u l=4u $ replica of the cascode
-xmwr rep rep tap vss sg13_lv_nmos w=4u l=2u $ replica of the diode, lifted onto tap
+xmc vgp vgc cs vss sg13_lv_nmos w=0.7u l=6u $ long against drain coupling, narrow to lift vgc for the output stacks
+xmcr vgc vgc rep vss sg13_lv_nmos w=0.7u l=6u $ replica of the cascode
+xmwr rep rep tap vss sg13_lv_nmos w=7u l=7u $ replica of the diode, lifted onto tap
 
 * Set the current in the self-cascode
-xmn1 vgn vgn n1 vss sg13_lv_nmos w=0.3u l=3.6u $ upper half, moderate inversion sets 100 nA, small for a fast gate line
-xmn2 n1 vgn tap vss sg13_lv_nmos w=0.3u l=3.6u $ upper half, second unit
-xmr1 tap vgn r1 vss sg13_lv_nmos w=0.3u l=3.6u $ triode half, three strings for three branches
-xmr2 r1 vgn vss vss sg13_lv_nmos w=0.3u l=3.6u $ triode unit
-xmr3 tap vgn r2 vss sg13_lv_nmos w=0.3u l=3.6u $ triode unit
-xmr4 r2 vgn vss vss sg13_lv_nmos w=0.3u l=3.6u $ triode unit
-xmr5 tap vgn r3 vss sg13_lv_nmos w=0.3u l=3.6u $ triode unit
-xmr6 r3 vgn vss vss sg13_lv_nmos w=0.3u l=3.6u $ triode unit
+* Every unit has four fingers of 0.18 um. The narrow fingers keep the
+* temperature law of the first cut's 0.3/3.6 um units at seven times their area
+* a string, since wider and longer units flatten it.
+xmn1 vgn vgn n1 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ upper half, moderate inversion sets 100 nA
+xmn2 n1 vgn n2 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ upper half, second unit
+xmn3 n2 vgn tap vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ upper half, third unit
+xmr1 tap vgn r1 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode half, three strings for three branches
+xmr2 r1 vgn r2 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode unit
+xmr3 r2 vgn vss vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode unit
+xmr4 tap vgn r3 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode unit
+xmr5 r3 vgn r4 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode unit
+xmr6 r4 vgn vss vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode unit
+xmr7 tap vgn r5 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode unit
+xmr8 r5 vgn r6 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode unit
+xmr9 r6 vgn vss vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ triode unit
 
 * Sink the outputs
 * Each output is a replica of the self-cascode (one triode string under one upper
-* string, four units in series), so it mirrors 1:1 at the density of the loop.
-* A cascode on the vgc line holds the top of the stack near the level of rep, so
+* string, six units in series), so it mirrors 1:1 at the density of the loop.
+* A cascode on the vgc line holds the top of the stack near the level of vgn, so
 * the output current does not follow the diode voltage of the fed block.
 xcf ib_fvs vgc f0 vss sg13_lv_nmos w=4u l=4u $ output cascode, wider than xmcr for headroom under it
-xof1 f0 vgn f1 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xof2 f1 vgn f2 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xof3 f2 vgn f3 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xof4 f3 vgn vss vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
+xof1 f0 vgn f1 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xof2 f1 vgn f2 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xof3 f2 vgn f3 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xof4 f3 vgn f4 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xof5 f4 vgn f5 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xof6 f5 vgn vss vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
 xcc ib_curv vgc c0 vss sg13_lv_nmos w=4u l=4u $ output cascode
-xoc1 c0 vgn c1 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xoc2 c1 vgn c2 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xoc3 c2 vgn c3 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xoc4 c3 vgn vss vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
+xoc1 c0 vgn c1 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xoc2 c1 vgn c2 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xoc3 c2 vgn c3 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xoc4 c3 vgn c4 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xoc5 c4 vgn c5 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xoc6 c5 vgn vss vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
 xcm ib_mir vgc m0 vss sg13_lv_nmos w=4u l=4u $ output cascode
-xom1 m0 vgn m1 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xom2 m1 vgn m2 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xom3 m2 vgn m3 vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
-xom4 m3 vgn vss vss sg13_lv_nmos w=0.3u l=3.6u $ output unit
+xom1 m0 vgn m1 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xom2 m1 vgn m2 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xom3 m2 vgn m3 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xom4 m3 vgn m4 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xom5 m4 vgn m5 vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
+xom6 m5 vgn vss vss sg13_lv_nmos w=0.72u l=8.8u ng=4 $ output unit
 
 * Boost the fed lines after release
 * Each output sinks extra current while boostb is low. The upper pMOS has its

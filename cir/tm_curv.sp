@@ -29,14 +29,14 @@ xsink sink_mid ref_n vss vss sg13_lv_nmos w=8u l=8u ng=4 $ 1:1 copy of xflip_dio
 * IPTAT loop
 * pMOS self-cascode beta multiplier. The pair sets about 2.6 VT across the triode
 * device, and the current goes as the pMOS mobility times VT^2.
-xtriode1 scm_tap scm_gate tri1 vdd sg13_lv_pmos w=2.92u l=6.55u $ triode half, four series units for L inside the model's range
-xtriode2 tri1 scm_gate tri2 vdd sg13_lv_pmos w=2.92u l=6.55u $ triode unit, W sets IPTAT and the low crossover
-xtriode3 tri2 scm_gate tri3 vdd sg13_lv_pmos w=2.92u l=6.55u $ triode unit
-xtriode4 tri3 scm_gate vdd vdd sg13_lv_pmos w=2.92u l=6.55u $ triode unit
-xupper1 scm_gate scm_gate up1 vdd sg13_lv_pmos w=4.09u l=6.55u $ upper half, 1.4 times the triode W/L
-xupper2 up1 scm_gate up2 vdd sg13_lv_pmos w=4.09u l=6.55u $ upper unit
-xupper3 up2 scm_gate up3 vdd sg13_lv_pmos w=4.09u l=6.55u $ upper unit
-xupper4 up3 scm_gate scm_tap vdd sg13_lv_pmos w=4.09u l=6.55u $ upper unit
+xtriode1 scm_tap scm_gate tri1 vdd sg13_lv_pmos w=2.855u l=6.55u $ triode half, four series units for L inside the model's range
+xtriode2 tri1 scm_gate tri2 vdd sg13_lv_pmos w=2.855u l=6.55u $ triode unit, W sets IPTAT and the low crossover
+xtriode3 tri2 scm_gate tri3 vdd sg13_lv_pmos w=2.855u l=6.55u $ triode unit
+xtriode4 tri3 scm_gate vdd vdd sg13_lv_pmos w=2.855u l=6.55u $ triode unit
+xupper1 scm_gate scm_gate up1 vdd sg13_lv_pmos w=4.0u l=6.55u $ upper half, 1.4 times the triode W/L
+xupper2 up1 scm_gate up2 vdd sg13_lv_pmos w=4.0u l=6.55u $ upper unit
+xupper3 up2 scm_gate up3 vdd sg13_lv_pmos w=4.0u l=6.55u $ upper unit
+xupper4 up3 scm_gate scm_tap vdd sg13_lv_pmos w=4.0u l=6.55u $ upper unit
 xptat_diode ptat_p ptat_p vdd vdd sg13_lv_pmos w=8u l=8u ng=4 $ four 2u/8u units, same unit as the comparator source
 xpair ptat_cas ptat_p scm_tap vdd sg13_lv_pmos w=96u l=8u ng=48 $ twelve times xptat_diode keeps the loop gain near 0.6
 xmir_cas_diode ptat_cas ptat_cas ptat_n vss sg13_lv_nmos w=4u l=1u ng=2 $ stacked diode biases the mirror cascodes
@@ -55,14 +55,14 @@ xmir_ptat ptat_mid ptat_n vss vss sg13_lv_nmos w=4u l=8u ng=2 $ 1:1 copy of xmir
 * would otherwise feed a comparator state back into the loop.
 xsrc_low cmp_low ptat_p vdd vdd sg13_lv_pmos w=14u l=8u ng=7 $ IPTAT, 7 units against the 10 of IREF1
 xgate_low out_low ib_curv cmp_low vss sg13_lv_nmos w=1u l=0.5u $ common gate passes only the deficit, small gate area for low leakage
-xdiode_low out_low out_low vdd vdd sg13_lv_pmos w=2.4u l=8u ng=4 $ 20 times the output device, gain 0.05
+xdiode_low out_low out_low vdd vdd sg13_lv_pmos w=1.15u l=2u $ short for a fast node, sets the cold gain against xout_low
 
 * High comparator: IPTAT - IREF2 above T2
 xsw_high cmp_high run high_top vss sg13_lv_nmos w=0.15u l=0.13u $ opens the sink in power-down, minimum length
 xcas_high high_top ptat_cas high_mid vss sg13_lv_nmos w=4u l=1u ng=2 $ holds the sink drain at the diode voltage
-xsink_high high_mid ptat_n vss vss sg13_lv_nmos w=7.06u l=8u ng=4 $ IPTAT, 4 units narrowed to 1.765u, sets the high crossover
+xsink_high high_mid ptat_n vss vss sg13_lv_nmos w=7.28u l=8u ng=4 $ IPTAT, 4 units narrowed to 1.82u, sets the high crossover
 xgate_high out_high ib_curv cmp_high vss sg13_lv_nmos w=1u l=0.5u $ common gate passes only the deficit, small gate area
-xdiode_high out_high out_high vdd vdd sg13_lv_pmos w=3.6u l=8u ng=8 $ 30 times the output device, gain 0.033
+xdiode_high out_high out_high vdd vdd sg13_lv_pmos w=3.6u l=2u $ short for a fast node, sets the hot gain against xout_high
 
 * Bleed on the comparator diodes
 * About 0.2 nA from the reference line ends each comparator diode current in

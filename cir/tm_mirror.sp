@@ -3,13 +3,21 @@
 .subckt tm_mirror vdd vss pd ib_mir en0 en1 en2 en3 iout0 iout1 iout2 iout3
 
 * Take the bias current
-xd ib_mir ib_mir vdd vdd sg13_lv_pmos w=0.5u l=10u $ moderate inversion at 100 nA for matching, long for flat copies
+* Each pMOS is two units in series. W/L is twice that of the first cut, which
+* lowers the diode voltage and leaves room for the output cascode of tm_bias
+* at 1.1 V and 0 C.
+xd1 dm ib_mir vdd vdd sg13_lv_pmos w=1.5u l=7.5u $ diode, 22 um2 in two units for matched copies
+xd2 ib_mir ib_mir dm vdd sg13_lv_pmos w=1.5u l=7.5u $ diode unit
 
 * Copy it to the outputs
-xs0 d0 ib_mir vdd vdd sg13_lv_pmos w=0.5u l=10u $ 1:1 copy of the diode
-xs1 d1 ib_mir vdd vdd sg13_lv_pmos w=0.5u l=10u $ 1:1 copy of the diode
-xs2 d2 ib_mir vdd vdd sg13_lv_pmos w=0.5u l=10u $ 1:1 copy of the diode
-xs3 d3 ib_mir vdd vdd sg13_lv_pmos w=0.5u l=10u $ 1:1 copy of the diode
+xs0a s0 ib_mir vdd vdd sg13_lv_pmos w=1.5u l=7.5u $ 1:1 copy of the diode
+xs0b d0 ib_mir s0 vdd sg13_lv_pmos w=1.5u l=7.5u $ copy unit
+xs1a s1 ib_mir vdd vdd sg13_lv_pmos w=1.5u l=7.5u $ 1:1 copy of the diode
+xs1b d1 ib_mir s1 vdd sg13_lv_pmos w=1.5u l=7.5u $ copy unit
+xs2a s2 ib_mir vdd vdd sg13_lv_pmos w=1.5u l=7.5u $ 1:1 copy of the diode
+xs2b d2 ib_mir s2 vdd sg13_lv_pmos w=1.5u l=7.5u $ copy unit
+xs3a s3 ib_mir vdd vdd sg13_lv_pmos w=1.5u l=7.5u $ 1:1 copy of the diode
+xs3b d3 ib_mir s3 vdd sg13_lv_pmos w=1.5u l=7.5u $ copy unit
 
 * Switch the outputs
 * An enabled switch has its gate at vss and runs saturated, so it also works as

@@ -2,11 +2,15 @@ Design review
 =============
 
 The plan was reviewed before any sizing by readers who had no part in it. They
-worked concrete cases through it by hand (headroom, range, stability and
-start-up at the worst corner, loads, sequences, run time) and reported only
-faults they could show with a failing case. A second review of the plan added
-cases R-1 and R-2. The table keeps each fault that held, what was changed and
-the bench or run that covers it now.
+worked concrete cases through it (headroom, range, stability and start-up at
+the worst corner, loads, sequences, run time) by reading the specification,
+the plan, the locked rows and the kit's model cards and by calculation, with no
+simulation, and reported only faults they could show with a failing case. A
+second reading of the plan added cases R-1 and R-2. The first cut was then read
+device by device and run bench by bench at the three corners and on 30 and 100
+mismatch samples (RV-1 to RV-7), and the revised plan was read once more, with
+no simulation (RV-8 to RV-12). The table keeps each fault that held, what was
+changed and the bench or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +105,88 @@ the bench or run that covers it now.
      - The sequencer must state its clk range and count at least 50 us at the
        fastest clk, checked in microseconds by its bench. Not built yet.
      - pending (sequencer)
+   * - RV-1
+     - Under mismatch IPTAT/IREF1 at 25 C spread 0.68 to 1.59, the low
+       comparator stayed on over the whole range on some dies, and 7 of 30
+       samples drifted more than 1%.
+     - high
+     - The ratio is built from devices four times larger (IPTAT loop mirror,
+       pMOS diode and comparator source, the IREF1 copy), tm_bias is matched
+       (RV-4), and the gains are set where each end bows least.
+     - row ``drift_samples`` (30 samples at tt), stretch row
+       ``drift_mismatch``, ``make mismatch``
+   * - RV-2
+     - At ss_cold the operating point fell back on a transient and one sweep
+       point sat 110 to 140 uV high, which set the printed drift.
+     - high
+     - The drift bench sweeps one core, and ``meas/drift.tcl`` fails a run
+       whose log shows the transient fallback or whose curve has a point more
+       than 0.1% of the 25 C value off the line through its neighbours.
+     - drift bench at every corner and sample; tcltest cases drift-5.x
+   * - RV-3
+     - The corrector added drift at ss_cold and ff_hot, because the
+       uncorrected curve was a hump at ff_hot and falling at ss_cold.
+     - high
+     - tm_fvs was re-sized so that the slope with the corrector off is nulled
+       and the curve convex at all three corners.
+     - row ``corrector_excess`` at every corner
+   * - RV-4
+     - tm_bias set its current with 1 um2 units, so one output spread 13% (1
+       sigma) and no row saw it.
+     - high
+     - The current-setting devices of tm_bias and the mirror of tm_mirror are
+       larger, and the start-up and boost charge the larger lines.
+     - row ``outputs_mismatch`` (30 samples at tt)
+   * - RV-5
+     - A dead core passed the active, pd and supply rows.
+     - medium
+     - The three benches check vf and one output against their running values
+       and fail otherwise. The supply sweep starts from the running-state
+       guesses.
+     - active, pd and supply benches
+   * - RV-6
+     - Two devices of tm_curv had L = 13.1 um, outside the model's range.
+     - low
+     - They are four series units each.
+     - tcltest ``netlists.test``, which reads every netlist in ``cir/``
+   * - RV-7
+     - The output cascode of tm_bias had 61 mV of saturation margin at
+       ss_cold, 1.1 V and 0 C.
+     - medium
+     - The stacks of tm_bias are re-sized for 0.1 V of margin. The tightest
+       margins are listed in the error budget.
+     - ``make crossings`` at slow and cold, error budget
+   * - RV-8
+     - A model that took vf with the corrector off from the whole core would
+       test only the correction term.
+     - high
+     - The model composes block runs only. It is not built yet.
+     - pending (model)
+   * - RV-9
+     - A 3% row on the ratio needs tm_bias near 2%, which does not fit the
+       wake row.
+     - high
+     - No ratio row. The ratio's sigma is recorded with the mismatch runs,
+       tm_bias is sized for the outputs' 5% and the wake row is kept at 0 and
+       70 C on every corner.
+     - ``make mismatch`` (ratio sigma), rows ``outputs_mismatch`` and ``wake``
+   * - RV-10
+     - The excess as on minus off is negative where the corrector helps, and
+       the bench's two cores were two dies.
+     - high
+     - One core swept twice in one run, corr_en switched by alterparam and
+       reset, and the figure max(0, on - off).
+     - row ``corrector_excess``; tcltest cases drift-6.x
+   * - RV-11
+     - At ff_hot any hot-end pull-down counted in full as excess.
+     - high
+     - The uncorrected curve is convex at all three corners, and each end's
+       gain is set at ff, where that end bows least.
+     - drift with the corrector off at each corner (``drift_off_pct``), row
+       ``corrector_excess``
+   * - RV-12
+     - The logic row ran at one end of the clk range against the model's tt
+       wake law, and the wake law was never checked against the transistors.
+     - high
+     - Part of the model and the sequencer, not built yet.
+     - pending (model, tm_seq)

@@ -33,3 +33,27 @@ Under the kit's mismatch the ratio IPTAT/IREF1 at 25 C spreads from 0.68 to 1.59
 ## Kit models not loaded from a shared include
 
 Moving the common lines of the core benches into `bench/setup.inc` stopped the decks from running by hand with 'unknown subckt sg13_lv_pmos', while the sign-off runs still passed because the tool supplies the models itself. ngspice does not load a `.lib` section from an included file. The `.lib` line of the models stays in each deck, and only the blocks, loads and options are shared.
+
+## Uncorrected curve bowing down at ff and falling at ss
+
+With the first-cut geometry the curve with the corrector off was convex at tt, a hump at ff_hot (−22 µV at both ends) and a falling line at ss_cold (−1.6 µV/K), so a corrector that only pulls the ends down could not help at every corner. A harness of tm_fvs and the real tm_bias was swept at the three corners, one geometry knob at a time, and each knob's effect on the slope and the curvature at each corner was read off a quadratic fit. Three attempts were recorded. Twice the length of the MD1 and MD2 stacks moved the slope by about −3 µV/K at every corner and left ff concave. M3 and M4 units 1.5 times longer halved the concavity at ff, but widened the slope gap between ss and tt. Wider fingers in MD2 (0.6 and 0.75 µm instead of 0.5 µm), shorter MD units and wider M3 fingers turned ff convex and closed the gap, and the M4 split and a 1.2 times longer M3 and M4 then nulled the slope. With the corrector off the slope is −0.11, +0.29 and +0.06 µV/K at tt, ss_cold and ff_hot, and every corner is convex. MD1 and MD2 were made four times larger in the same step, so the mismatch sigma fell from 4.5% to 3.6% of vf on 30 samples although vf fell from 14.3 to 13.0 mV.
+
+## Operating point lost after the corrector was matched
+
+Making the IPTAT loop's devices and the IREF1 copy four times larger left the drift bench with a transient operating point at ss_cold and 0 C and on 3 of 30 mismatch samples at tt. In one such run the pseudo-transient stopped with the start-up kick on and the loop at 2 nA. Each change converged alone. The failures came from the output strings of the comparators, whose inner nodes float at a few pA, so Newton's method had no grip on them. A 100 pA/V shunt for a first operating point did not help, because ngspice does not carry that solution into the sweep, and the tool refuses a deck that changes its own temperature. Each comparator now drives icorr through a single device, with a larger diode to keep the gain, and every corner and all 30 samples converge without the fallback. An output clamp of 0.3 nA on each end was tried and dropped for the same reason.
+
+## Corrector gain doubled by single output devices
+
+The single output devices, with their wider-fingered diodes, gave about twice the correction of the series strings they replaced at the same W/L ratio. The finger width of the diode and the string's inner nodes both changed in that step, and their shares were not separated. The drift at ff_hot rose to 0.77%, with 0.40 points of excess. The diodes were made twice as large again, for gains of 0.05 and 0.033.
+
+## Two cores as one die
+
+The drift bench compared a core with the corrector on against a second core with it off. Under mismatch they are two dies, so the excess of the corrector could not be read from them, and the second core's own guesses made the ss_cold operating point fall back on a transient. The bench now sweeps one core twice, with corr_en switched by alterparam and reset, and that fallback disappeared.
+
+## Generator gate strap and vias in the drawn tm_fvs
+
+The kit generator's `conn_gates 1` draws a Metal2 gate strap 0.15 µm from the source and drain via metal, which breaks M2.b, and on single-finger devices M1.b. Its source and drain Via1 on the 0.13 µm park devices sit 0.18 µm from the gate via, against the 0.22 µm of V1.b. The layout uses `conn_gates 0` with one gate stub a finger, turns the generator's source and drain vias off and puts its own Via1 on a Metal1 extension below the diffusion, which also meets the Metal1 minimum area on the 0.3 µm fingers. Metal2 stubs with Via1 and Via2 close together fell under the 0.144 µm² minimum area (M2.d), so every stub is at least 0.8 µm long.
+
+## Rule check hanging on a garbled stream
+
+In the test of corrupted files a changed byte gave an SREF a huge offset, and the grid search of the LU.b check ran for over ten minutes. Another gave an AREF thousands of rows in one place. The check now caps the grid cells of a shape, walks only filled cells, and stops with an error above 500 shapes in one 20 µm cell. It also reads the netlist that signoff hands it, so a stale GDS or a wrong top cell fails.
