@@ -52,12 +52,13 @@ doc/tm_fvs_layout.png: layout/tm_fvs.tcl layout/tm_fvs_png.tcl
 	pnmquant 64 build/layout/tm_fvs.pnm | pnmtopng -compression 9 > $@
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
+# (REUSE=--reuse writes the record again from the runs in build/)
 crossings:
-	CORES=$(CORES) tclsh meas/crossings.tcl
+	CORES=$(CORES) tclsh meas/crossings.tcl $(REUSE)
 
 # Run 300 mismatch samples and 100 drift samples at tt, outside CI
 mismatch:
-	CORES=$(CORES) tclsh meas/mismatch.tcl
+	CORES=$(CORES) tclsh meas/mismatch.tcl $(REUSE)
 
 plot flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
