@@ -1,6 +1,6 @@
 # temper-millivolt
 
-temper-millivolt is the duty-cycled bias core of an IHP SG13G2 body-sensor chip. It runs from the always-on rail (1.1 to 1.32 V) on sg13_lv MOS only and is powered up by the system for each sample. Its main output is a resistorless floating voltage vf = vfp − vfn of 14.3 mV at the typical corner, which the temperature channel uses to build its PTAT current. Four gated outputs of 100 nA bias the rest of the sensor front end.
+temper-millivolt is the duty-cycled bias core of an IHP SG13G2 body-sensor chip. It runs from the always-on rail (1.1 to 1.32 V) on sg13_lv MOS only and is powered up by the system for each sample. Its main output is a resistorless floating voltage vf = vfp − vfn of 12.9 mV at the typical corner, which the temperature channel uses to build its PTAT current. Four gated outputs of 100 nA bias the rest of the sensor front end.
 
 The floating voltage is the circuit of Ueno et al. (Floating reference voltage circuit for PTAT current generation using subthreshold MOS characteristics, section 3.1): two unequal nMOS diodes MD1 and MD2 drive a pMOS pair M1-M2, whose drains feed the nMOS diodes M3 and M4. The sizes hold K3·K2·KD2 = K4·K1·KD1 exactly, so vf is the sum of the size-dependent threshold differences. Their temperature coefficients are chosen to cancel at all three process corners. A piecewise-linear corrector after section 4.2 of the same paper pulls the ends of the curve down by injecting current into MD2 below a low and above a high crossover temperature.
 
@@ -18,44 +18,49 @@ The floating voltage is the circuit of Ueno et al. (Floating reference voltage c
 
 ## Results
 
-Every figure below is from the schematic (transistors with kit junction areas and estimated wire loads), from the whole `signoff run signoff/core.toml` named under the table. The drift rows of the specification are for the extracted core. tm_fvs is not drawn yet, so they are met on the schematic only.
+The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) on a clean clone of commit ea3b6a0, on 2026-12-24, which took 12 minutes on 8 cores. Later commits changed only documents. tm_fvs is drawn, so every row runs on its extracted netlist (capacitance only) with the other blocks as schematic; the table calls that extracted. The verdicts were SIGNOFF OPEN for the core, where everything that failed is on the pending list, and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 42,658 µm²).
 
-The run is `make check` (the whole `signoff run signoff/core.toml`) on a clean clone of commit bc336a7, on 2026-12-24. The last whole run, on a clean clone of commit 955ea52, gave the same figures. Its verdict was SIGNOFF OPEN: every row below that has a figure is met, and the open rows are on the pending list.
+| Row | Limit | Worst | Where | Range | Tag |
+|---|---|---|---|---|---|
+| drift (corrector on) | ≤ 1.0% | 0.318% | tt | 0.069 to 0.318% | extracted |
+| mismatch_sigma | ≤ 5% of the mean | 3.62% | tt, 30 samples | mean 12.9 mV | extracted |
+| wake | ≤ 50 µs | 46.0 µs | ff_hot, 0 C | 23.8 to 46.0 µs | extracted |
+| supply | ≤ 1.0% | 0.933% | ff_hot | 0.66 to 0.93% | extracted |
+| active_current | ≤ 3 µA | 2.28 µA | tt | | extracted |
+| pd_current | ≤ 50 nA | 21.0 nA | ff_hot, 70 C | 2.1 to 21.0 nA | extracted |
+| function_tt | 10 to 20 mV | 12.94 mV | tt | | extracted |
+| function | 7.5 to 25 mV | 8.40 mV | ff_hot | 8.40 to 17.90 mV | extracted |
+| outputs_tt | ≤ 10% | 0.17% | tt | | extracted |
+| outputs | ≤ 40% | 13.1% | ff_hot | 0.17 to 13.1% | extracted |
+| outputs_off | ≤ 1 nA | 0.045 nA | ff_hot | | extracted |
+| startup | ≤ 40% | 13.2% | ff_hot, 70 C | 0.9 to 13.2% | extracted |
+| startup_ptat | 0.8 to 1.25 | 1.2475 | ff_hot, 70 C | 0.942 to 1.2475 | extracted |
+| stability | ≤ −3 dB | −4.34 dB | ss_cold | −5.52 to −4.34 dB | extracted |
+| wake_ptat (own) | 0.8 to 1.25 | 1.2475 | ff_hot, 70 C | 0.942 to 1.2475 | extracted |
+| drift_samples (own) | ≤ 1.0% each | 0.644% | tt, sample 2 | 30 samples | extracted |
+| corrector_excess (own) | ≤ 0.05 points | 0 | every corner | | extracted |
+| outputs_mismatch (own) | ≤ 5% of the mean | 3.02% | tt, 30 samples | | extracted |
+| lub_tie_distance (own, tm_fvs) | ≤ 20 µm | 5.49 µm | layout | | drawn |
+| metal_spacing (own, tm_fvs) | 0 | 0 | layout | | drawn |
+| drift_stretch (stretch) | ≤ 0.5% | 0.318% | tt | met | extracted |
+| drift_mismatch (stretch) | ≤ 2% | 0.644% | tt, 30 samples | met | extracted |
+| model, logic, flow_setup, flow_hold, flow_violations | | not measured | | not built yet | |
 
-| Row | Limit | Worst | Where | Range over the runs |
-|---|---|---|---|---|
-| drift (corrector on) | ≤ 1.0% | 0.50% | ff_hot | 0.31 to 0.50% |
-| mismatch_sigma | ≤ 5% of the mean | 4.46% (0.63 mV) | tt, 30 samples | mean 14.08 mV |
-| wake | ≤ 50 µs | 24.5 µs | tt, 0 C | 9.0 to 24.5 µs |
-| supply | ≤ 1.0% | 0.61% | ff_hot | 0.38 to 0.61% |
-| active_current | ≤ 3 µA | 2.34 µA | tt | |
-| pd_current | ≤ 50 nA | 17.6 nA | ff_hot, 70 C | 1.9 to 17.6 nA |
-| function_tt | 10 to 20 mV | 14.32 mV | tt | |
-| function | 7.5 to 25 mV | 10.49 mV | ff_hot | 10.49 to 18.47 mV |
-| outputs_tt | ≤ 10% | 1.37% | tt | |
-| outputs | ≤ 40% | 17.2% | ff_hot | 1.4 to 17.2% |
-| outputs_off | ≤ 1 nA | 0.045 nA | ff_hot | |
-| startup | ≤ 40% | 17.3% | ff_hot, 70 C | 2.4 to 17.3% |
-| startup_ptat | 0.8 to 1.25 | 1.219 | ff_hot, 70 C | 0.976 to 1.219 |
-| wake_ptat (the project's own) | 0.8 to 1.25 | 1.219 | ff_hot, 70 C | 0.976 to 1.219 |
-| stability | ≤ −3 dB | −4.40 dB | ss_cold | −5.10 to −4.40 dB |
-| drift_stretch (stretch) | ≤ 0.5% | 0.499% | ff_hot | met |
-| drift_mismatch (stretch) | ≤ 2% | 2.20% | tt, sample 14 | 2 of 30 samples miss |
-| model, logic, flow_setup, flow_hold, flow_violations | | not measured | | not built yet |
+With the corrector off the drift is 0.369% at tt, 0.121% at ss_cold and 0.363% at ff_hot (the drift bench's drift_off_pct), and the corrector adds nothing at any corner. Both planted faults are caught: the pair of the IPTAT loop left at half its width fails the stability row, and the layout without its inner tie rows fails the LU.b row. The tightest margins are startup_ptat and wake_ptat at ff_hot and 70 C (0.2%), the supply row (7%) and the wake row, where icorr sets the figure (8%).
 
-With the corrector off the drift is 0.41% at tt, 0.67% at ss_cold and 0.21% at ff_hot (the drift bench's drift_off_pct). The wake time is set by icorr at tt and 0 C. vf itself settles within 9 to 10 µs at every corner.
+Longer records are make targets, run outside CI: `make mismatch` (300 and 100 samples, `doc/mismatch.md`: sigma over mean of vf 3.95%, of one output 3.39%, of IPTAT/IREF1 7.95%, and every one of 100 drift samples within 1%) and `make crossings` (`doc/crossings.md`: every row met at ss with 1.32 V, ff with 1.1 V and both passives crossings).
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Setup
 
-The project needs ngspice 45, Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic, Tcl 8.6 with tcltest, GNU make, netpbm, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the core at the typical corner, with its floating voltage and its drift with and without the corrector:
 
     make all
 
-Run the tests, as CI does (tcltest suite, then `signoff run` whole on every configuration in `signoff/`, then the pending list):
+Run the tests, as CI does (tcltest suite, the drawn tm_fvs, then `signoff run` whole on every configuration in `signoff/`, then the pending list):
 
     make check
 
@@ -67,7 +72,8 @@ Run the tests, as CI does (tcltest suite, then `signoff run` whole on every conf
 | `bench/` | ngspice decks, one for each figure group of the specification, and `curv.sp` for the corrector alone |
 | `meas/` | Tcl measurement code: raw-file reader, drift and settling figures, device tables |
 | `tests/` | tcltest suite (`tests/all.tcl`), with generators of test inputs in `tests/cases/` |
-| `signoff/` | The configuration `core.toml`, the copy of the locked limits, the pending list |
+| `layout/` | Magic Tcl of the drawn tm_fvs, its picture, and the project's own LU.b and wide-metal spacing check |
+| `signoff/` | The configurations `core.toml` and `fvs.toml`, the copies of the locked limits, the pending list |
 | `doc/` | Error budget, design review, failure notes, device tables |
 
 `make devices` writes `doc/devices.md`, the sizing tables of sg13_lv MOS at tt, ss and ff. `curv.sp` prints IPTAT/IREF1, the two crossover temperatures and the end currents of the corrector at the corner it runs (`signoff sim signoff/core.toml curv --corner tt`).
