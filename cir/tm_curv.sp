@@ -55,14 +55,14 @@ xmir_ptat ptat_mid ptat_n vss vss sg13_lv_nmos w=4u l=8u ng=2 $ 1:1 copy of xmir
 * would otherwise feed a comparator state back into the loop.
 xsrc_low cmp_low ptat_p vdd vdd sg13_lv_pmos w=14u l=8u ng=7 $ IPTAT, 7 units against the 10 of IREF1
 xgate_low out_low ib_curv cmp_low vss sg13_lv_nmos w=1u l=0.5u $ common gate passes only the deficit, small gate area for low leakage
-xdiode_low out_low out_low vdd vdd sg13_lv_pmos w=1.15u l=2u $ short for a fast node, sets the cold gain against xout_low
+xdiode_low out_low out_low vdd vdd sg13_lv_pmos w=1.15u l=2u $ short for a fast node, width sets the cold gain
 
 * High comparator: IPTAT - IREF2 above T2
 xsw_high cmp_high run high_top vss sg13_lv_nmos w=0.15u l=0.13u $ opens the sink in power-down, minimum length
 xcas_high high_top ptat_cas high_mid vss sg13_lv_nmos w=4u l=1u ng=2 $ holds the sink drain at the diode voltage
 xsink_high high_mid ptat_n vss vss sg13_lv_nmos w=7.28u l=8u ng=4 $ IPTAT, 4 units narrowed to 1.82u, sets the high crossover
 xgate_high out_high ib_curv cmp_high vss sg13_lv_nmos w=1u l=0.5u $ common gate passes only the deficit, small gate area
-xdiode_high out_high out_high vdd vdd sg13_lv_pmos w=3.6u l=2u $ short for a fast node, sets the hot gain against xout_high
+xdiode_high out_high out_high vdd vdd sg13_lv_pmos w=3.6u l=2u $ short for a fast node, width sets the hot gain
 
 * Bleed on the comparator diodes
 * About 0.2 nA from the reference line ends each comparator diode current in
@@ -76,14 +76,17 @@ xbleed_high2 bleed_high2 ib_curv bleed_high1 vdd sg13_lv_pmos w=0.15u l=4u $ ble
 xbleed_high3 out_high ib_curv bleed_high2 vdd sg13_lv_pmos w=0.15u l=4u $ bleed unit
 
 * Output mirror into icorr
-* One 0.15u/10u device on each comparator diode sets each end's gain, 0.05 at
-* the cold end and 0.033 at the hot end. A gain is set at the corner where
-* that end of the uncorrected vf bows least, which is ff for both ends: the
-* low crossover comes latest and the high one earliest there. Single devices
-* keep the sub-nA output free of floating nodes inside a series string, which
-* stopped the operating point from converging under some mismatch samples.
-xout_low out_sum out_low vdd vdd sg13_lv_pmos w=0.15u l=10u $ low output, 1/20 of xdiode_low
-xout_high out_sum out_high vdd vdd sg13_lv_pmos w=0.15u l=10u $ high output, 1/30 of xdiode_high
+* One 0.15u/10u device on each comparator diode sets each end's gain. The
+* diodes are short, so their nodes settle inside the wake budget, and their
+* widths were set from icorr at 0 and 70 C in bench/curv.sp rather than from
+* W/L, because the short diode and the long output differ in threshold. A
+* gain is set at the corner where that end of the uncorrected vf bows least,
+* which is ff for both ends: the low crossover comes latest and the high one
+* earliest there. Single devices keep the sub-nA output free of floating
+* nodes inside a series string, which stopped the operating point from
+* converging under some mismatch samples.
+xout_low out_sum out_low vdd vdd sg13_lv_pmos w=0.15u l=10u $ low output
+xout_high out_sum out_high vdd vdd sg13_lv_pmos w=0.15u l=10u $ high output
 xout_sw icorr stop out_sum vdd sg13_lv_pmos w=0.15u l=4u $ opens icorr with corr_en low or pd high, long for low leakage
 
 * Start-up of the IPTAT loop

@@ -100,9 +100,9 @@ dict for {corner description} $corners {
         set figures [printed_figures $run]
         set status 0
         if {[catch {judged_rows $run $skip} rows]} {
+            set text $rows
             set rows {}
             set status 1
-            set text $rows
         }
         foreach row $rows {
             set verdict [lindex $row 5]

@@ -57,3 +57,15 @@ The kit generator's `conn_gates 1` draws a Metal2 gate strap 0.15 µm from the s
 ## Rule check hanging on a garbled stream
 
 In the test of corrupted files a changed byte gave an SREF a huge offset, and the grid search of the LU.b check ran for over ten minutes. Another gave an AREF thousands of rows in one place. The check now caps the grid cells of a shape, walks only filled cells, and stops with an error above 500 shapes in one 20 µm cell. It also reads the netlist that signoff hands it, so a stale GDS or a wrong top cell fails.
+
+## Corrector ratio out of its start-up window at ff_hot
+
+With the matched tm_bias, IREF1 fell by about 3.5% at ff against tt, and IPTAT/IREF1 after a pd release reached 1.273 at ff_hot and 70 C, above the 1.25 of startup_ptat and wake_ptat. The triode half of the IPTAT loop was made 2.2% narrower and the IPTAT copy of the high comparator 3% wider, which gives 1.2475 there. The low crossover at tt moved from 17 to 27 C in the same step, because the ratio rises faster at ff than at tt.
+
+## icorr settling after 61 us at ff_hot and 0 C
+
+The larger comparator diodes of the single-device outputs put enough gate area on their nodes that icorr took 61 µs to come within 2% of its final value at ff_hot and 0 C. The diodes are now 2 µm long and a few µm wide, and the worst wake figure is 46 µs, still set by icorr.
+
+## Planted fault voided at ss_cold instead of caught
+
+The fault with the IPTAT pair at half width drove the loop below the 10 nA that the stability bench took as the running state, so the bench stopped with an error and the fault counted as not caught. The bench's lower bound is now 3 nA, against the 25 to 40 nA of the running loop, and the fault now fails the stability row at tt and ss_cold.
