@@ -18,7 +18,7 @@ The floating voltage is the circuit of Ueno et al. (Floating reference voltage c
 
 ## Results
 
-The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) on a clean clone of commit ea3b6a0, on 2026-12-24, which took 12 minutes on 8 cores. Later commits changed only documents. tm_fvs is drawn, so every row runs on its extracted netlist (capacitance only) with the other blocks as schematic; the table calls that extracted. The verdicts were SIGNOFF OPEN for the core, where everything that failed is on the pending list, and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 42,658 µm²).
+The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) on a clean clone of commit ea3b6a0, on 2026-12-24, which took 12 minutes on 8 cores. Later commits changed only documents, comments in tm_curv and the failure text of the crossing record. tm_fvs is drawn, so every row runs on its extracted netlist (capacitance only) with the other blocks as schematic; the table calls that extracted. The verdicts were SIGNOFF OPEN for the core, where everything that failed is on the pending list, and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 42,658 µm²).
 
 | Row | Limit | Worst | Where | Range | Tag |
 |---|---|---|---|---|---|
