@@ -60,8 +60,38 @@ crossings:
 mismatch:
 	CORES=$(CORES) tclsh meas/mismatch.tcl $(REUSE)
 
-plot flow:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# Plot the datasheet's curves into doc/plots from fresh runs (REUSE=--reuse
+# draws again from them), or from a whole sign-off run (FROM_RUN=build/signoff/core)
+FROM_RUN ?=
+
+plot:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; } >/dev/null 2>&1 || true
+	@command -v gnuplot >/dev/null || { echo "make plot: gnuplot is missing (Debian package gnuplot-nox)" >&2; exit 1; }
+	CORES=$(CORES) tclsh meas/plot.tcl $(REUSE) $(if $(FROM_RUN),--from-run $(FROM_RUN))
+
+# Run tm_seq through the kit's stock OpenROAD flow into build/flow
+flow:
+	tclsh flow/run_flow.tcl
 
 clean:
 	rm -rf build
+
+# Copy each corner's model parameters from its last model run into model/params,
+# and run the model bench first at a corner that has no run. Each corner has its
+# own run folder, because signoff sim empties the folder that it writes.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+.PHONY: model-params
+
+model-params:
+	@mkdir -p model/params
+	@for corner in $(MODEL_CORNERS); do \
+	  run=build/model/$$corner/spec/model/$$corner/params.txt; \
+	  if [ ! -s $$run ]; then \
+	    echo "== signoff sim signoff/core.toml model --corner $$corner"; \
+	    $(SIGNOFF) sim signoff/core.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	  fi; \
+	  test -s $$run || { echo "make model-params: the model run at $$corner wrote no parameters ($$run)" >&2; exit 1; }; \
+	  cp $$run model/params/$$corner.txt; \
+	  echo "model/params/$$corner.txt from $$run"; \
+	done

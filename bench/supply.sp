@@ -55,6 +55,7 @@ if lowest_ptat_na < 5 or lowest_out_na < 50 or highest_out_na > 200 or lowest_vf
 end
 
 let vf = v(vfp) - v(vfn)
+write supply.raw vf
 meas dc vnominal find vf at=1.2
 let vfloat_change_pct = 100 * (vecmax(vf_mv) - vecmin(vf_mv)) / (vnominal * 1e3)
 echo "vfloat_change_pct = $&vfloat_change_pct"

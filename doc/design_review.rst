@@ -160,8 +160,14 @@ changed and the bench or run that covers it now.
      - A model that took vf with the corrector off from the whole core would
        test only the correction term.
      - high
-     - The model composes block runs only. It is not built yet.
-     - pending (model)
+     - The model composes block runs at the corner being judged: tm_bias
+       alone for the bias laws, tm_fvs alone (extracted) swept in temperature
+       and in feed current with two injections into MD2 for eta and I_MD2,
+       tm_curv alone for icorr, and tm_bias and tm_fvs alone across the rail.
+       The whole core is run only as the reference and for the wake law.
+     - rows ``model``, ``model_supply`` and ``model_drift`` at every corner;
+       planted fault ``curv_low_output_length`` (fails ``model_drift`` at
+       ff_hot); tcltest ``model.test``
    * - RV-9
      - A 3% row on the ratio needs tm_bias near 2%, which does not fit the
        wake row.
@@ -188,5 +194,11 @@ changed and the bench or run that covers it now.
      - The logic row ran at one end of the clk range against the model's tt
        wake law, and the wake law was never checked against the transistors.
      - high
-     - Part of the model and the sequencer, not built yet.
-     - pending (model, tm_seq)
+     - The logic bench runs tm_seq at 0.8 and 1.2 MHz around the model with
+       the law that settles latest over the committed corners, at 0 and 70
+       C, and checks that ready follows the pd release by at least 50 µs
+       plus the two synchroniser cycles at 1.2 MHz. The model bench prints
+       the model's settling time beside the transistors' at every corner,
+       and runs the committed parameters against the fresh fit.
+     - rows ``logic``, ``model_wake`` and ``model_params``; planted fault
+       ``seq_count_short`` (fails ``logic``)

@@ -54,7 +54,7 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`,
 
 ## Setup
 
-The project needs ngspice 45, Magic, Tcl 8.6 with tcltest, GNU make, netpbm, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Tcl 8.6 with tcltest, GNU make, netpbm, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command. `make plot` also needs gnuplot (Debian package gnuplot-nox), which it installs when it is missing. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the core at the typical corner, with its floating voltage and its drift with and without the corrector:
 
@@ -73,14 +73,17 @@ Run the tests, as CI does (tcltest suite, the drawn tm_fvs, then `signoff run` w
 | `meas/` | Tcl measurement code: raw-file reader, drift and settling figures, device tables |
 | `tests/` | tcltest suite (`tests/all.tcl`), with generators of test inputs in `tests/cases/` |
 | `layout/` | Magic Tcl of the drawn tm_fvs, its picture, and the project's own LU.b and wide-metal spacing check |
+| `model/` | Real-number SystemVerilog model of tm_core, its parameter fit from block runs, its bench and the committed parameters of each corner (`model/params`, written by `make model-params`) |
+| `rtl/` | The sequencer tm_seq, its testbench around the model, its reset test and the logic bench script |
+| `flow/` | OpenROAD-flow-scripts configuration, constraints and the script that runs tm_seq through the kit's stock flow |
 | `signoff/` | The configurations `core.toml` and `fvs.toml`, the copies of the locked limits, the pending list |
-| `doc/` | Error budget, design review, failure notes, device tables |
+| `doc/` | Datasheet, error budget, design review, failure notes, device tables, and the datasheet's curves in `doc/plots` (written by `make plot`) |
 
 `make devices` writes `doc/devices.md`, the sizing tables of sg13_lv MOS at tt, ss and ff. `curv.sp` prints IPTAT/IREF1, the two crossover temperatures and the end currents of the corrector at the corner it runs (`signoff sim signoff/core.toml curv --corner tt`).
 
 ## Benches
 
-Every bench instantiates tm_core, loads vfp and vfn with the gates of a subthreshold nMOS pair and each output with an nMOS diode, and drives the pins through 10 kΩ and 50 fF with real edges, in the sequencer's order (the enables rise with the pd release).
+Every deck instantiates tm_core, loads vfp and vfn with the gates of a subthreshold nMOS pair and each output with an nMOS diode, and drives the pins through 10 kΩ and 50 fF with real edges, in the sequencer's order (the enables rise with the pd release).
 
 | Bench | Figures | How |
 |---|---|---|
@@ -92,3 +95,6 @@ Every bench instantiates tm_core, loads vfp and vfn with the gates of a subthres
 | active, pd | idd_ua, idd_na | End of a transient, four outputs on, or after a sample with pd asserted |
 | startup | iout_error_pct, iptat_ratio | Transient: 10 µs and 1 ms supply ramps |
 | stability | loop_gain_peak_db | AC return ratio of the tm_bias loop and of the IPTAT loop |
+| model | error_pct, supply_error_pct, drift_pct, wake_error_pct, committed_change_pct | Command: block runs at the corner, the parameter fit, the model in Icarus, and the whole core's drift, rail and wake runs as the reference |
+| logic | failures | Command, no corners: the reset test, and tm_seq at 0.8 and 1.2 MHz around the model with the slowest committed wake law |
+| flow | setup_slack_ns, hold_slack_ns, violations | Command, no corners: tm_seq through the stock flow, timed after routing at the slow and fast Liberty corners with a 5% derate |

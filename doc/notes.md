@@ -69,3 +69,43 @@ The larger comparator diodes of the single-device outputs put enough gate area o
 ## Planted fault voided at ss_cold instead of caught
 
 The fault with the IPTAT pair at half width drove the loop below the 10 nA that the stability bench took as the running state, so the bench stopped with an error and the fault counted as not caught. The bench's lower bound is now 3 nA, against the 25 to 40 nA of the running loop, and the fault now fails the stability row at tt and ss_cold.
+
+## Block runs of the model too slow
+
+Five extracted tm_fvs in one deck took 44 s a sweep. Each extracted tm_fvs (954 devices) takes about 3 s to parse, and its operating point needs gmin stepping, which grows steeply when instances share a deck. The model bench now runs one tm_fvs a deck, fed by a B source that follows the tm_bias current through `pwl(temper, ...)`, and all block runs take about 35 s a corner.
+
+## Icarus 13 and string parameters
+
+Passing a string parameter on from a parent parameter (`#(.PARAMS(P))`) stops elaboration with "Unable to bind variable" when the ports are connected by name to variables. The scripts pass the parameter file as a literal through a macro (`-DMODEL_PARAMS=...`). A `case` on string values stops vvp with "%cmp/u operand width mismatch", so the model compares strings with if and else. `$isunknown` returns 1 on a concatenation of known bits, so the reset test checks pd, en and ready one at a time.
+
+## Slow model in vvp
+
+Recomputing every law on each 10 ns step took 9 s for the model's sweeps. The laws are now cached at each change of a pin, the temperature or the supply, and the outputs step only while they settle, which takes under 1 s.
+
+## Wake law 76% late at ff_hot and 0 C
+
+A fit of ln|error| over 10 to 0.25 bands took its time constant from the slow corrector tail of vf and clamped a negative dead time to zero. It predicted 44 µs against the transistors' 25 µs. The fit span now ends at 0.7 band, and the worst error over the corners is 0.37%. The span was chosen after looking at these records, and a span that ends at 0.5 band gave 20% there, so a design change that lifts the tail above the band will show in model_wake.
+
+## Raw files of the model bench
+
+ngspice writes its raw files in its working directory, so the first run put a raw file at the project root. Each deck of the model bench now runs in its own folder. ngspice also writes a `let` vector that holds a current as `i(NAME)`, a voltage-source sweep scale as `v(v-sweep)` and an operating point without a scale, so the fit looks up `i(NAME)` too and selects those plots by index.
+
+## Planted model fault too weak
+
+`xout_low` of tm_curv drawn ten times too wide saturates against its comparator diode, so icorr rises only 3.5 to 11 times and the model's drift stays under 1% (0.55, 0.48 and 0.78% at tt, ss_cold and ff_hot). The planted slip is the device's length instead (1 µm for 10 µm), which gives 1.84% at ff_hot.
+
+## False failures of the sequencer bench after short dips in sample
+
+The testbench looked at sample only at falling clk edges. A pulse of 0.3 or 0.4 cycles between two looks could still be caught by the synchroniser, and the bench then reported "pd still low" or "ready still low". It now counts every edge of sample. A rise of en at a pd release right after a dip was read as a drop, so the drop check now applies only while the core already runs.
+
+## Metal3 spacing error at the edge of the routed tm_seq
+
+One Metal3 spacing violation between VDD and clk at the die edge was left by the router, and routing took 85 s. With the default CORE_MARGIN of 17.5 µm the supply ring's via stacks start 1 µm from the edge pins. CORE_MARGIN = 20 gives no violation and routing takes about 30 s.
+
+## Density markers on the routed tm_seq
+
+The kit's KLayout deck gave 15 markers on the final GDS, all of them global density or coverage rules, which judge a whole chip after its fill. The flow's violation count leaves those categories out and prints their number, and the exclusion is listed in the pending list.
+
+## Plot script and its tools
+
+A Tcl read pipe whose output goes to a file is refused ("standard output was redirected"), so the plot script opens the pipe with `2>@1` and copies what it reads to the log. gnuplot 6.0 drew a linked right axis with no tic labels for a span of 0.3%, so the script sets the step itself, and the terminal is `noenhanced` so that underscores stay underscores. The supply bench wrote no raw file, so it now writes `supply.raw`. The pictures are drawn in `build/plot/doc` and copied into `doc/plots` only when all of them succeed, because an early version left a partial set behind after a missing input.
