@@ -18,7 +18,7 @@ The floating voltage is the circuit of Ueno et al. (Floating reference voltage c
 
 ## Results
 
-The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) on a clean clone of commit ea3b6a0, on 2026-12-24, which took 12 minutes on 8 cores. Later commits changed only documents, comments in tm_curv and the failure text of the crossing record. tm_fvs is drawn, so every row runs on its extracted netlist (capacitance only) with the other blocks as schematic; the table calls that extracted. The verdicts were SIGNOFF OPEN for the core, where everything that failed is on the pending list, and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 42,658 µm²).
+The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) on a clean clone of commit 8158194, on 2026-12-24, which took 22 minutes on 8 cores. tm_fvs is drawn, so every transistor row runs on its extracted netlist (capacitance only) with the other blocks as schematic, and the table calls that extracted. Rows tagged model compare the real-number model with those transistors. The verdicts were SIGNOFF PASS for the core and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 42,658 µm²). The items of `signoff/pending` are the project's own aims and exclusions, which signoff does not judge.
 
 | Row | Limit | Worst | Where | Range | Tag |
 |---|---|---|---|---|---|
@@ -28,6 +28,7 @@ The figures below come from the whole `make check` run (the tcltest suite, then 
 | supply | ≤ 1.0% | 0.933% | ff_hot | 0.66 to 0.93% | extracted |
 | active_current | ≤ 3 µA | 2.28 µA | tt | | extracted |
 | pd_current | ≤ 50 nA | 21.0 nA | ff_hot, 70 C | 2.1 to 21.0 nA | extracted |
+| model | ≤ 2% of nominal | 0.0016% | ff_hot | 0.0007 to 0.0016% | model |
 | function_tt | 10 to 20 mV | 12.94 mV | tt | | extracted |
 | function | 7.5 to 25 mV | 8.40 mV | ff_hot | 8.40 to 17.90 mV | extracted |
 | outputs_tt | ≤ 10% | 0.17% | tt | | extracted |
@@ -36,19 +37,28 @@ The figures below come from the whole `make check` run (the tcltest suite, then 
 | startup | ≤ 40% | 13.2% | ff_hot, 70 C | 0.9 to 13.2% | extracted |
 | startup_ptat | 0.8 to 1.25 | 1.2475 | ff_hot, 70 C | 0.942 to 1.2475 | extracted |
 | stability | ≤ −3 dB | −4.34 dB | ss_cold | −5.52 to −4.34 dB | extracted |
+| logic | 0 failures | 0 | 0.8 and 1.2 MHz, slowest law | | model and RTL |
+| flow_setup | ≥ 0 ns | 655.6 ns | slow | 655.6 to 656.1 ns | routed |
+| flow_hold | ≥ 0 ns | 0.115 ns | fast | 0.115 to 0.347 ns | routed |
+| flow_violations | 0 | 0 | | 126 cells | routed |
 | wake_ptat (own) | 0.8 to 1.25 | 1.2475 | ff_hot, 70 C | 0.942 to 1.2475 | extracted |
 | drift_samples (own) | ≤ 1.0% each | 0.644% | tt, sample 2 | 30 samples | extracted |
 | corrector_excess (own) | ≤ 0.05 points | 0 | every corner | | extracted |
 | outputs_mismatch (own) | ≤ 5% of the mean | 3.02% | tt, 30 samples | | extracted |
+| model_wake (own) | ≤ 10% | 0.37% | tt | 0.16 to 0.37% | model |
+| model_drift (own) | ≤ 1.0% | 0.318% | tt | 0.068 to 0.318% | model |
+| model_supply (own) | ≤ 2% | 0.058% | ff_hot | 0.002 to 0.058% | model |
+| model_params (own) | ≤ 0.1% | 0 | every corner | | model |
 | lub_tie_distance (own, tm_fvs) | ≤ 20 µm | 5.49 µm | layout | | drawn |
 | metal_spacing (own, tm_fvs) | 0 | 0 | layout | | drawn |
 | drift_stretch (stretch) | ≤ 0.5% | 0.318% | tt | met | extracted |
 | drift_mismatch (stretch) | ≤ 2% | 0.644% | tt, 30 samples | met | extracted |
-| model, logic, flow_setup, flow_hold, flow_violations | | not measured | | not built yet | |
 
-With the corrector off the drift is 0.369% at tt, 0.121% at ss_cold and 0.363% at ff_hot (the drift bench's drift_off_pct), and the corrector adds nothing at any corner. Both planted faults are caught: the pair of the IPTAT loop left at half its width fails the stability row, and the layout without its inner tie rows fails the LU.b row. The tightest margins are startup_ptat and wake_ptat at ff_hot and 70 C (0.2%), the supply row (7%) and the wake row, where icorr sets the figure (8%).
+With the corrector off the drift is 0.369% at tt, 0.121% at ss_cold and 0.363% at ff_hot (the drift bench's drift_off_pct), and the corrector adds nothing at any corner. The model predicts vf at 25 C as 12.940, 17.905 and 8.401 mV and its settling time as 28.3, 30.2 and 27.8 µs at tt, ss_cold and ff_hot, against the transistors' 28.4, 30.1 and 27.9 µs (vf and the outputs, at 0 and 70 C). It agrees so closely because it is composed of the same block runs that make up the core. The flow's violations count the router, the antenna check and the kit's KLayout deck, without its 15 density and coverage markers (listed in `signoff/pending`).
 
-Longer records are make targets, run outside CI: `make mismatch` (300 and 100 samples, `doc/mismatch.md`: sigma over mean of vf 3.95%, of one output 3.39%, of IPTAT/IREF1 7.95%, and every one of 100 drift samples within 1%) and `make crossings` (`doc/crossings.md`: every row met at ss with 1.32 V, ff with 1.1 V and both passives crossings).
+All four planted faults are caught: the pair of the IPTAT loop left at half its width fails the stability row (−2.49 dB at ss_cold), the low output device of tm_curv drawn at 1 µm instead of 10 µm fails model_drift (1.84% at ff_hot), the sequencer's count one bit short fails the logic row (398 failures), and the layout without its inner tie rows fails the LU.b row. The tightest margins are startup_ptat and wake_ptat at ff_hot and 70 C (0.2%), the supply row (7%) and the wake row, where icorr sets the figure (8%).
+
+Longer records are make targets, run outside CI: `make mismatch` (300 and 100 samples, `doc/mismatch.md`: sigma over mean of vf 3.95%, of one output 3.39%, of IPTAT/IREF1 7.95%, and every one of 100 drift samples within 1%), `make crossings` (`doc/crossings.md`: every row met at ss with 1.32 V, ff with 1.1 V and both passives crossings) and `make plot` (`doc/plots`, the datasheet's curves). `doc/datasheet.md` is the user's guide to the core.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

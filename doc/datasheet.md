@@ -4,7 +4,7 @@ temper-millivolt is the duty-cycled bias core of an IHP SG13G2 body-sensor chip.
 
 The core contains four blocks. tm_bias is a self-cascode beta-multiplier reference near 100 nA with its own start-up, a release boost and power-down. tm_fvs is the floating voltage source of Ueno et al. (Floating reference voltage circuit for PTAT current generation using subthreshold MOS characteristics, section 3.1). Its sizes hold K3·K2·KD2 = K4·K1·KD1 exactly, so vf is the sum of size-dependent threshold differences, whose temperature coefficients are made to cancel at all three process corners. tm_curv is a piecewise-linear corrector after section 4.2 of the same paper, which pulls the ends of the curve down by injecting current into MD2 below a low and above a high crossover temperature. tm_mirror holds the four gated pMOS outputs.
 
-This is a first draft. Every figure names the run that made it and is untrimmed. A figure tagged extracted comes from a core in which tm_fvs is simulated from its drawn layout (capacitance only) and tm_bias, tm_curv and tm_mirror are schematic with estimated wire loads. No figure comes from the model yet.
+Every figure names the run that made it and is untrimmed. A figure tagged extracted comes from a core in which tm_fvs is simulated from its drawn layout (capacitance only) and tm_bias, tm_curv and tm_mirror are schematic with estimated wire loads. A figure tagged model comes from the real-number SystemVerilog model of the core (`model/tm_core.sv`), whose parameters are fitted to block runs at the same corner.
 
 ## Pins
 
@@ -44,11 +44,11 @@ Min and Max are over the three corners and Typ is the tt value. The runs are the
 
 | Run | What was run |
 |---|---|
-| Sign-off | The last whole sign-off run, `signoff run` on `signoff/core.toml` and `signoff/fvs.toml` in a clean clone, whose verdicts and table are in the README (Results) |
-| Plot | `make plot` for this draft, which runs `signoff sim signoff/core.toml drift --corner CORNER --samples 0` and the same for the supply bench at each corner, and `signoff sim signoff/core.toml wake --corner tt --samples 0 --at temp=0` |
+| Sign-off | The last whole sign-off run, `make check` on a clean clone of commit 8158194 (`signoff run` on `signoff/core.toml` and `signoff/fvs.toml`, both SIGNOFF PASS), whose table is in the README (Results) |
+| Plot | `make plot`, which runs `signoff sim signoff/core.toml drift --corner CORNER --samples 0` and the same for the supply bench at each corner, and `signoff sim signoff/core.toml wake --corner tt --samples 0 --at temp=0` |
 | Mismatch | `make mismatch`, with 300 mismatch samples of the operating point and 100 of the drift sweep at tt (Mismatch runs) |
 
-Every row below is tagged extracted.
+Every row of the first table is tagged extracted.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
@@ -71,6 +71,20 @@ Every row below is tagged extracted.
 | Output current after a supply ramp | 10 µs and 1 ms ramps, 0 and 70 C, error against 100 nA | 0.9 | | 13.2 (ff_hot, 70 C) | % | Sign-off, startup bench |
 | IPTAT/IREF1 after start-up | supply ramps, and pd release on a steady rail, 0 and 70 C | 0.942 | | 1.2475 (ff_hot, 70 C) | | Sign-off, startup and wake benches |
 | Peak loop gain of the self-biased loops | tm_bias and the IPTAT loop, worst of the two | −5.52 | | −4.34 (ss_cold) | dB | Sign-off, stability bench |
+
+The model and the sequencer have these figures in the same sign-off run (model bench and logic and flow benches):
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Tag |
+|---|---|---|---|---|---|---|
+| Model vf against the transistors | worst difference over 0 to 70 C, corrector on, over vf at 25 C | 0.0007 (tt) | 0.0007 | 0.0016 (ff_hot) | % | model |
+| Model vf against the transistors across the rail | 1.1 to 1.32 V at the corner's temperature | 0.002 (ss_cold) | 0.003 | 0.058 (ff_hot) | % | model |
+| Model vf at 25 C | | 8.401 (ff_hot) | 12.940 | 17.905 (ss_cold) | mV | model |
+| Model drift of vf | 0 to 70 C, corrector on | 0.068 (ff_hot) | 0.318 | 0.318 (tt) | % | model |
+| Model settling time | vf within 1% and the outputs within 2%, worst of 0 and 70 C | 27.8 (ff_hot) | 28.3 | 30.2 (ss_cold) | µs | model |
+| Model settling time against the transistors' | as above | 0.16 (ff_hot) | 0.37 | 0.37 (tt) | % | model |
+| tm_seq pd release to ready | 64 clk cycles | 53.3 (1.2 MHz) | | 80.0 (0.8 MHz) | µs | RTL |
+| tm_seq setup slack | routed, slow and fast Liberty, 5% derate, 1.2 MHz | 655.6 | | 656.1 | ns | routed |
+| tm_seq hold slack | as above | 0.115 (fast) | | 0.347 (slow) | ns | routed |
 
 Where a row has only Max, the sign-off records only the worst case. The temperature of the typical wake-up figure is 0 C, the colder of the two that the wake row uses.
 
@@ -138,11 +152,37 @@ The sequencer tm_seq does this from the always-on clock. On a rising sample it r
 | en[3:0] | output | To en0 to en3 of the core |
 | ready | output | High once vf and the outputs have settled |
 
-tm_seq has not passed its bench or the OpenROAD flow in this version, so its timing is design intent in this draft.
+tm_seq passes sample through a two-flop synchroniser and releases pd two to three clk cycles after sample rises. It raises ready 64 cycles after the pd release, which is 53.3 µs at 1.2 MHz against the 51.7 µs of 50 µs plus the synchroniser's two cycles, and 80 µs at 0.8 MHz. The requested enables are taken once, at the pd release, so a change of en_req during a sample applies from the next sample. When sample falls, ready and the enables drop on one clk edge and pd rises on the next. A sample that ends before ready only drops the enables and asserts pd. In reset pd is high and the enables and ready are low. rst_n is asserted at once and released through its own two-flop synchroniser.
+
+The testbench (`rtl/tm_seq_tb.sv`) runs tm_seq at 0.8 and 1.2 MHz around the model with the wake law of the corner that settles latest (ss_cold at 0 and 70 C in the sign-off run). It checks that ready never rises before vf is within 1% and every enabled output within 2% of its final value, that ready follows the pd release by at least 51.7 µs, and that the enables and ready drop before pd rises, with short samples, samples raised again at once and sample edges near the clk edge. It and the reset test, which fails on any unknown or floating output, gave no failure in the sign-off run.
+
+tm_seq was routed by the kit's stock OpenROAD flow (`make flow`) into 126 cells with no router, antenna or DRC violation. The KLayout deck's 15 density and coverage markers are left out of that count, because those rules judge a whole chip after fill.
 
 ## Model parameters
 
-A timed real-number SystemVerilog model of the core gives vf against temperature and supply, and the wake-up of vf and of the outputs. Its parameters at each corner are in `model/params/CORNER.txt` (tt, ss_cold and ff_hot), taken from that corner's block runs.
+The model (`model/tm_core.sv`) has the pins of tm_core plus the supply and the temperature as real inputs, and gives the currents in A. Its static law is
+
+vf(T, vdd) = vf0(T) + S(T)·ln(Ibias(T, vdd)/Ibias(T)) − η(T)·VT·ln(1 + icorr(T)/I_MD2(T)) + s_vdd·(vdd − vdd_ref)
+
+where vf0, S, η and I_MD2 come from tm_fvs alone (extracted) fed at the bias current of tm_bias alone, at 0.9 and 1.1 times it, and with two injections into MD2, Ibias(T, vdd) = Ibias(T)·(1 + b·(vdd − vdd_ref)) from tm_bias alone, and icorr(T) from tm_curv alone. After the pd release each output holds its power-down value for a dead time and then approaches its final value with one time constant, fitted to the whole core's wake at 0 and 70 C and interpolated between them. The parameter files are `model/params/CORNER.txt`, written by `make model-params` from the model bench. The model bench runs them at every sign-off against the fresh fit (row model_params).
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vdd_ref (V) | 1.2 | 1.1 | 1.32 |
+| s_vdd (mV/V) | −0.524 | −0.596 | −0.444 |
+| b, bias current against supply (1/V) | 0.0256 | 0.0299 | 0.0562 |
+| Ibias at 0 / 25 / 70 C (nA) | 95.9 / 100.0 / 105.3 | 90.5 / 94.7 / 99.1 | 100.8 / 104.9 / 112.8 |
+| vf0 at 0 / 25 / 70 C (mV) | 12.989 / 12.941 / 12.986 | 17.905 / 17.905 / 17.926 | 8.431 / 8.401 / 8.429 |
+| S at 0 / 25 / 70 C (mV) | 1.91 / 1.90 / 1.85 | 1.87 / 1.86 / 1.77 | 1.77 / 1.81 / 1.91 |
+| η at 0 / 25 / 70 C | 1.41 / 1.42 / 1.47 | 1.41 / 1.42 / 1.46 | 1.40 / 1.42 / 1.48 |
+| I_MD2 at 0 / 25 / 70 C (nA) | 212 / 221 / 238 | 200 / 210 / 220 | 222 / 233 / 267 |
+| icorr at 0 / 70 C (nA) | 0.074 / 0.026 | 0.023 / 0.008 | 0.185 / 0.173 |
+| vf dead time / time constant at 0 C (µs) | 9.3 / 3.2 | 15.3 / 1.8 | 2.8 / 5.2 |
+| vf dead time / time constant at 70 C (µs) | 8.4 / 4.6 | 10.3 / 4.4 | 7.4 / 4.5 |
+| Output dead time / time constant at 0 C (µs) | 3.0 / 5.3 | 4.6 / 5.4 | 1.8 / 5.3 |
+| Output dead time / time constant at 70 C (µs) | 5.8 / 5.5 | 7.6 / 5.8 | 4.6 / 5.2 |
+
+The four outputs have the same law to within 0.1%. Note that the model's vf rises with one time constant, so it does not show the swing of the transistors' vf after the release (up to 150 mV at tt and 0 C), and that icorr is not a pin of the model, so its slower settling at ff_hot and 0 C (46 µs in the wake row) shows only through vf. The supply law was compared with the whole core at each corner's temperature only.
 
 ## Layout
 
@@ -152,15 +192,17 @@ tm_fvs is drawn in Magic from the kit's device generators. Each ratioed set is p
 
 ## Not met or not verified
 
-The following items are open in this version:
+These items are open in this version (the project's pending list):
 
-- The SystemVerilog model is not written, so its agreement with the transistors (the specification's 2% row) and its wake-up law have not been checked, and its parameters are not yet listed here.
-- The sequencer tm_seq and its self-checking bench have not passed, and it has not been through the OpenROAD flow, so its setup and hold slack and its violations are not measured.
-- The planted circuit fault that must move a figure of the model, and the planted logic fault, wait for the model and the sequencer.
-- The mismatch sigma of vf is 3.95% of the mean on 300 samples, above the aim of 3.75% (the specification's row of 5% is met).
+- The mismatch sigma of vf is 3.95% of the mean on 300 samples, above the aim of 3.75% (the specification's row of 5% is met on 30 samples at 3.62%).
 - The crossovers of the corrector do not stay within 5 K over the corners. The low one is at 26.7, 21.1 and 18.9 C and the high one at 55.4, 60.1 and 42.8 C at tt, ss_cold and ff_hot (curv bench).
 - The output cascode xcf of tm_bias has 52 mV above its saturation voltage at ss_cold, 1.1 V and 0 C, against the 0.1 V of margin that the design review asks for.
+- The flow's violation count leaves out the KLayout deck's density and coverage rules on the routed tm_seq.
+
+These have not been verified:
+
 - tm_bias, tm_curv and tm_mirror are simulated as schematics with estimated wire loads, so the area and the extracted behaviour of the whole core are not known.
 - The noise of vf, the output compliance and loads of vf other than the testbenches' have not been simulated.
+- The model's wake law has one time constant and was fitted over a span chosen from these records, so a slower tail in a later design would show as a model_wake miss.
 
 The tightest margins of the rows that are met are IPTAT/IREF1 after start-up (1.2475 against 1.25 at ff_hot and 70 C), the change of vf across the rail (0.933% against 1% at ff_hot) and the wake-up time (46.0 µs against 50 µs at ff_hot and 0 C, set by icorr).
