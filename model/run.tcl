@@ -443,7 +443,8 @@ proc model::first_complaint {log} {
 }
 
 # Settling time of each output in us and the worst of them, as the wake row reads it
-proc model::settling {wake_path plot_index finals} {
+# With no finals, each output's last point is its final value, as for the model.
+proc model::settling {wake_path plot_index {finals {}}} {
     variable release
     set plot [rawfile::select [rawfile::read $wake_path] -scale time -index $plot_index]
     set times [rawfile::scale $plot]
@@ -452,7 +453,7 @@ proc model::settling {wake_path plot_index finals} {
     set each {}
     foreach name {vf iout0 iout1 iout2 iout3} {
         set values [fit::vector $plot $name]
-        set final [dict get $finals $name]
+        set final [expr {[dict exists $finals $name] ? [dict get $finals $name] : [lindex $values end]}]
         set band [expr {[dict get $fit::bands $name] / 100.0 * abs($final)}]
         if {[catch {settle::measure $times $values $final $band $release $hold} seconds]} {
             error "$wake_path: $name: $seconds"
@@ -581,12 +582,7 @@ proc model::compare {runs static_raw model_wake_raw log} {
             dict set finals $name [lindex [fit::vector $operating_point $name] 0]
         }
         lassign [settling $wake_raw 1 $finals] transistor_settle transistor_each
-        set model_plot [rawfile::select [rawfile::read $model_wake_raw] -scale time -index $index]
-        set model_finals {}
-        foreach name {vf iout0 iout1 iout2 iout3} {
-            dict set model_finals $name [lindex [fit::vector $model_plot $name] end]
-        }
-        lassign [settling $model_wake_raw $index $model_finals] model_settle model_each
+        lassign [settling $model_wake_raw $index] model_settle model_each
         puts $log "settling at $temperature C in us: transistors $transistor_each, model $model_each"
         set model_worst [expr {max($model_worst, $model_settle)}]
         set transistor_worst [expr {max($transistor_worst, $transistor_settle)}]
@@ -649,16 +645,8 @@ proc model::committed_change {fresh_static fresh_wake committed_static committed
     set index 0
     foreach temperature $wake_temperatures {
         incr index
-        set settle {}
-        foreach raw [list $fresh_wake $committed_wake] {
-            set plot [rawfile::select [rawfile::read $raw] -scale time -index $index]
-            set finals {}
-            foreach name {vf iout0 iout1 iout2 iout3} {
-                dict set finals $name [lindex [fit::vector $plot $name] end]
-            }
-            lappend settle [lindex [settling $raw $index $finals] 0]
-        }
-        lassign $settle a b
+        set a [lindex [settling $fresh_wake $index] 0]
+        set b [lindex [settling $committed_wake $index] 0]
         set worst [expr {max($worst, abs($a - $b) / $a * 100.0)}]
     }
     puts $log [format "committed parameters: largest change %.4f%%" $worst]
