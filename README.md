@@ -18,7 +18,7 @@ The floating voltage is the circuit of Ueno et al. (Floating reference voltage c
 
 ## Results
 
-The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) on a clean clone of commit 8158194, on 2026-12-24, which took 22 minutes on 8 cores. tm_fvs is drawn, so every transistor row runs on its extracted netlist (capacitance only) with the other blocks as schematic, and the table calls that extracted. Rows tagged model compare the real-number model with those transistors. The verdicts were SIGNOFF PASS for the core and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 42,658 µm²). The items of `signoff/pending` are the project's own aims and exclusions, which signoff does not judge.
+The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) on a clean clone of commit 8158194, on 2026-12-24, which took 22 minutes on 8 cores. Later commits changed only documents and the way `model/run.tcl` takes the model's final values, which was rerun with the tcltest suite and the model bench at tt and gave the same figures. tm_fvs is drawn, so every transistor row runs on its extracted netlist (capacitance only) with the other blocks as schematic, and the table calls that extracted. Rows tagged model compare the real-number model with those transistors. The verdicts were SIGNOFF PASS for the core and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 42,658 µm²). The items of `signoff/pending` are the project's own aims and exclusions, which signoff does not judge.
 
 | Row | Limit | Worst | Where | Range | Tag |
 |---|---|---|---|---|---|
