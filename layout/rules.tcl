@@ -1,9 +1,10 @@
-# Latch-up and wide-metal spacing checks
+# Rule, density and wiring checks of a drawn block
 
 package require Tcl 8.6
 
 namespace eval gds {}
 namespace eval region {}
+namespace eval netlist {}
 namespace eval rules {}
 
 # Kit layers (layer/datatype), as the kit's KLayout rule deck reads them
@@ -74,10 +75,12 @@ proc gds::read {path needed} {
     variable record_type
     variable shapes
     variable references
+    variable extents
     variable unit_um
     variable skipped
     array unset shapes
     array unset references
+    array unset extents
     set unit_um ""
     set skipped {}
 
@@ -156,7 +159,7 @@ proc gds::read {path needed} {
                 if {$payload % 8} {
                     fail "$path is garbled: XY record at byte $here has $payload data bytes, not whole points"
                 }
-                if {$kind in {SREF AREF} || ([info exists layer] && [dict exists $needed $layer/$datatype])} {
+                if {$kind in {SREF AREF BOUNDARY BOX PATH}} {
                     binary scan $data @${start}I[expr {$payload / 4}] values
                     set xy [lmap value $values {expr {$value * 2}}]
                 } else {
@@ -251,6 +254,7 @@ proc gds::read {path needed} {
                 }
                 set shapes($cell) {}
                 set references($cell) {}
+                set extents($cell) {}
                 lappend order $cell
             }
             ENDSTR {
@@ -294,16 +298,25 @@ proc gds::read {path needed} {
 proc gds::finish_element {path cell kind needed has_layer key xy width pathtype extension sname reflect magnification angle columns rows} {
     variable shapes
     variable references
+    variable extents
     switch -- $kind {
         BOUNDARY - BOX - PATH {
             if {!$has_layer} {
                 fail "$path is garbled: $kind without LAYER in structure $cell"
             }
-            if {![dict exists $needed $key]} {
-                return
-            }
             if {$xy eq ""} {
                 fail "$path is garbled: $kind without XY in structure $cell"
+            }
+
+            # Grow the cell's extent by the shape on any layer
+            if {$kind eq "PATH"} {
+                set box [path_extent $xy $width $pathtype $extension "$kind on $key in $cell"]
+            } else {
+                set box [points_extent $xy]
+            }
+            set extents($cell) [merge_extents $extents($cell) $box]
+            if {![dict exists $needed $key]} {
+                return
             }
             if {$kind eq "PATH"} {
                 set rectangles [path_rectangles $xy $width $pathtype $extension "$kind on $key in $cell"]
@@ -437,6 +450,140 @@ proc gds::path_rectangles {points width pathtype extension where} {
     return $rectangles
 }
 
+# Orientation matrix of a placement (mirror about x first, then scale and rotate)
+proc gds::orientation {cell child reflect magnification angle} {
+    set quarters [expr {$angle / 90.0}]
+    set turns [expr {round($quarters)}]
+    if {abs($quarters - $turns) > 1e-9} {
+        fail "cell $cell places $child at $angle degrees; only multiples of 90 degrees are handled"
+    }
+    lassign [lindex {{1 0} {0 1} {-1 0} {0 -1}} [expr {$turns % 4}]] cosine sine
+    set mirror [expr {$reflect ? -1 : 1}]
+    if {$magnification != 1.0} {
+        return [list [expr {$magnification * $cosine}] [expr {-$magnification * $sine * $mirror}] \
+            [expr {$magnification * $sine}] [expr {$magnification * $cosine * $mirror}]]
+    }
+    return [list $cosine [expr {-$sine * $mirror}] $sine [expr {$cosine * $mirror}]]
+}
+
+# Origin of one element of a placement (an SREF has only column 0, row 0)
+proc gds::origin {xy columns rows column row} {
+    lassign $xy x0 y0 x1 y1 x2 y2
+    if {$column == 0 && $row == 0} {
+        return [list $x0 $y0]
+    }
+    return [list \
+        [expr {round($x0 + $column * ($x1 - $x0) / double($columns) + $row * ($x2 - $x0) / double($rows))}] \
+        [expr {round($y0 + $column * ($y1 - $y0) / double($columns) + $row * ($y2 - $y0) / double($rows))}]]
+}
+
+# Extents are {left bottom right top}, or empty for no shape
+
+proc gds::merge_extents {first second} {
+    if {[llength $first] == 0} {
+        return $second
+    }
+    if {[llength $second] == 0} {
+        return $first
+    }
+    lassign $first left bottom right top
+    lassign $second x1 y1 x2 y2
+    return [list [expr {min($left, $x1)}] [expr {min($bottom, $y1)}] [expr {max($right, $x2)}] [expr {max($top, $y2)}]]
+}
+
+proc gds::points_extent {points} {
+    set xs {}
+    set ys {}
+    foreach {x y} $points {
+        lappend xs $x
+        lappend ys $y
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# Extent of a path of any direction, with the ends of path_rectangles. A round
+# end (type 1) reaches as far as a square one, so it is taken as one.
+proc gds::path_extent {points width pathtype extension where} {
+    set half [expr {abs($width)}]
+    if {$half == 0} {
+        return {}
+    }
+    switch -- $pathtype {
+        0 {set ends {0 0}}
+        1 - 2 {set ends [list $half $half]}
+        4 {set ends $extension}
+        default {
+            fail "$where has path type $pathtype, which GDSII does not define"
+        }
+    }
+    set clean {}
+    foreach {x y} $points {
+        if {[llength $clean] == 0 || $x != [lindex $clean end-1] || $y != [lindex $clean end]} {
+            lappend clean $x $y
+        }
+    }
+    set last [expr {[llength $clean] / 2 - 1}]
+    set corners {}
+    for {set index 0} {$index < $last} {incr index} {
+        lassign [lrange $clean [expr {2 * $index}] [expr {2 * $index + 3}]] x1 y1 x2 y2
+        set before [expr {$index == 0 ? [lindex $ends 0] : $half}]
+        set after [expr {$index == $last - 1 ? [lindex $ends 1] : $half}]
+        set length [expr {hypot($x2 - $x1, $y2 - $y1)}]
+        set dx [expr {($x2 - $x1) / $length}]
+        set dy [expr {($y2 - $y1) / $length}]
+        foreach {x y reach} [list $x1 $y1 [expr {-$before}] $x2 $y2 $after] {
+            foreach side {1 -1} {
+                lappend corners [expr {$x + $reach * $dx - $side * $half * $dy}] [expr {$y + $reach * $dy + $side * $half * $dx}]
+            }
+        }
+    }
+    if {[llength $corners] == 0} {
+        return {}
+    }
+    return [points_extent $corners]
+}
+
+# Extent of a cell with everything it places (memoized)
+proc gds::extent {cell {trail {}}} {
+    variable extents
+    variable references
+    variable placed_extent
+    if {[info exists placed_extent($cell)]} {
+        return $placed_extent($cell)
+    }
+    if {$cell in $trail} {
+        fail "cell $cell places itself through [join $trail { > }]"
+    }
+    lappend trail $cell
+    set result $extents($cell)
+    foreach reference $references($cell) {
+        lassign $reference kind child reflect magnification angle xy columns rows
+        if {![info exists extents($child)]} {
+            fail "cell $cell places cell $child, which the GDS file does not define"
+        }
+        set inner [extent $child $trail]
+        if {[llength $inner] == 0} {
+            continue
+        }
+        lassign [orientation $cell $child $reflect $magnification $angle] a b c d
+
+        # Only the corner elements of an array can reach its extent
+        lassign $inner x1 y1 x2 y2
+        foreach column [lsort -unique [list 0 [expr {$columns - 1}]]] {
+            foreach row [lsort -unique [list 0 [expr {$rows - 1}]]] {
+                lassign [origin $xy $columns $rows $column $row] tx ty
+                set corners {}
+                foreach {px py} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+                    lappend corners [expr {$a * $px + $b * $py + $tx}] [expr {$c * $px + $d * $py + $ty}]
+                }
+                set result [merge_extents $result [points_extent $corners]]
+            }
+        }
+    }
+    set placed_extent($cell) $result
+    return $result
+}
+
 proc unit {value} {
     return [format %.3f [expr {$value * $::gds::unit_um}]]
 }
@@ -495,26 +642,8 @@ proc gds::flatten {cell {trail {}}} {
             continue
         }
 
-        # Build the orientation matrix (mirror about x first, then scale and rotate)
-        set quarters [expr {$angle / 90.0}]
-        set turns [expr {round($quarters)}]
-        if {abs($quarters - $turns) > 1e-9} {
-            fail "cell $cell places $child at $angle degrees; only multiples of 90 degrees are handled"
-        }
-        lassign [lindex {{1 0} {0 1} {-1 0} {0 -1}} [expr {$turns % 4}]] cosine sine
-        set mirror [expr {$reflect ? -1 : 1}]
+        lassign [orientation $cell $child $reflect $magnification $angle] a b c d
         set scaled [expr {$magnification != 1.0}]
-        if {$scaled} {
-            set a [expr {$magnification * $cosine}]
-            set b [expr {-$magnification * $sine * $mirror}]
-            set c [expr {$magnification * $sine}]
-            set d [expr {$magnification * $cosine * $mirror}]
-        } else {
-            set a $cosine
-            set b [expr {-$sine * $mirror}]
-            set c $sine
-            set d [expr {$cosine * $mirror}]
-        }
 
         # Refuse arrays that would flatten beyond any block of this size
         set inner_count 0
@@ -526,17 +655,10 @@ proc gds::flatten {cell {trail {}}} {
         }
 
         # List the placement origins
-        lassign $xy x0 y0 x1 y1 x2 y2
-        if {$kind eq "SREF"} {
-            set origins [list $x0 $y0]
-        } else {
-            set origins {}
-            for {set row 0} {$row < $rows} {incr row} {
-                for {set column 0} {$column < $columns} {incr column} {
-                    lappend origins \
-                        [expr {round($x0 + $column * ($x1 - $x0) / double($columns) + $row * ($x2 - $x0) / double($rows))}] \
-                        [expr {round($y0 + $column * ($y1 - $y0) / double($columns) + $row * ($y2 - $y0) / double($rows))}]
-                }
+        set origins {}
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                lappend origins {*}[origin $xy $columns $rows $column $row]
             }
         }
 
@@ -1184,26 +1306,239 @@ proc rules::spacing_layer {name rectangles checks} {
     return $total
 }
 
-# Check that the netlist under sign-off is the cell that was measured, so that
-# a stale GDS or a wrong --cell cannot lend its figures to another circuit
-proc rules::check_netlist {path top} {
-    if {![file isfile $path]} {
+# SPICE scale factors, meg and mil ahead of m. Other letters after a number
+# are units, which SPICE ignores.
+set netlist::scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+
+proc netlist::number {text where} {
+    if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*)$} $text -> mantissa letters]} {
+        fail "$where has the value \"$text\", which is no number"
+    }
+    set letters [string tolower $letters]
+    set scale 1.0
+    foreach {prefix factor} $netlist::scales {
+        if {[string match $prefix* $letters]} {
+            set scale $factor
+            break
+        }
+    }
+    return [expr {$mantissa * $scale}]
+}
+
+# Join continuation lines and drop comments, keeping each line's number
+proc netlist::lines {path text} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {\s[$;].*$} $line "" line
+        regsub -all {\s*=\s*} $line = line
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                fail "line $number of netlist $path continues no line"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+    return $lines
+}
+
+# Read the subcircuit of the measured cell: its MOS gate area and the wiring
+# capacitance on each net. The netlist must be flat, as the extraction writes
+# it, and must name the cell, so that a stale GDS or a wrong --cell cannot lend
+# its figures to another circuit.
+proc netlist::read {path top} {
+    if {![file exists $path]} {
         fail "netlist $path does not exist"
     }
+    if {![file isfile $path]} {
+        fail "netlist $path is not a file"
+    }
     set channel [open $path r]
-    set text [read $channel]
+    set text [::read $channel]
     close $channel
-    set names [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text]
-    set names [lmap {line name} $names {set name}]
-    if {[string tolower $top] ni [lmap name $names {string tolower $name}]} {
+
+    # Find the cell among the subcircuits
+    set names {}
+    set current ""
+    set body {}
+    set ports {}
+    set found 0
+    foreach entry [lines $path $text] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $words 0]] {
+            .subckt {
+                if {$current ne ""} {
+                    fail "line $number of netlist $path opens a subcircuit inside $current"
+                }
+                set current [lindex $words 1]
+                if {$current eq ""} {
+                    fail "line $number of netlist $path opens a subcircuit without a name"
+                }
+                lappend names $current
+                if {[string equal -nocase $current $top]} {
+                    if {$found} {
+                        fail "netlist $path defines $top twice"
+                    }
+                    set found 1
+                    foreach word [lrange $words 2 end] {
+                        if {[string first = $word] >= 0} {
+                            break
+                        }
+                        lappend ports [string tolower $word]
+                    }
+                }
+            }
+            .ends {
+                if {$current eq ""} {
+                    fail "line $number of netlist $path closes no subcircuit"
+                }
+                set current ""
+            }
+            default {
+                if {$current ne "" && [string equal -nocase $current $top]} {
+                    lappend body [list $number $words]
+                }
+            }
+        }
+    }
+    if {$current ne ""} {
+        fail "netlist $path ends inside subcircuit $current, so it is truncated"
+    }
+    if {!$found} {
         fail "netlist $path defines no subcircuit $top (it defines [expr {[llength $names] ? [join $names {, }] : {none}}])"
     }
-    puts "Netlist $path defines $top"
+    set subcircuits [lmap name $names {string tolower $name}]
+
+    # Sum the gate areas and the capacitance on each net
+    set devices 0
+    set dummies 0
+    set fingers 0
+    set gate 0.0
+    set dummy_gate 0.0
+    set capacitance {}
+    set nets {}
+    foreach net $ports {
+        dict set nets $net 1
+    }
+    foreach entry $body {
+        lassign $entry number words
+        set name [lindex $words 0]
+        set where "line $number of netlist $path ($name)"
+        set letter [string tolower [string index $name 0]]
+        if {$letter eq "."} {
+            continue
+        }
+        if {![string is alpha -strict $letter]} {
+            fail "$where is no SPICE element"
+        }
+        switch -- $letter {
+            c {
+                if {[llength $words] != 4} {
+                    fail "$where has [llength $words] fields, not the name, two nodes and value of a wiring capacitor"
+                }
+                lassign [lmap word [lrange $words 1 end] {string tolower $word}] first second value
+                regexp {^c=(.*)$} $value -> value
+                set farads [number $value $where]
+                dict set nets $first 1
+                dict set nets $second 1
+                if {$first ne $second} {
+                    foreach net [list $first $second] {
+                        dict set capacitance $net [expr {([dict exists $capacitance $net] ? [dict get $capacitance $net] : 0.0) + $farads}]
+                    }
+                }
+            }
+            m - x {
+                # Split the nodes and the model from the parameters
+                set split [lsearch -glob $words *=*]
+                if {$split < 0} {
+                    set split [llength $words]
+                }
+                set model [string tolower [lindex $words $split-1]]
+                set nodes [lmap word [lrange $words 1 $split-2] {string tolower $word}]
+                if {[llength $nodes] == 0} {
+                    fail "$where has no nodes"
+                }
+                foreach net $nodes {
+                    dict set nets $net 1
+                }
+                if {$letter eq "x" && $model in $subcircuits} {
+                    fail "$where places subcircuit $model; only a flat netlist is read"
+                }
+                if {$letter eq "x" && ![regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model]} {
+                    continue
+                }
+                if {[llength $nodes] != 4} {
+                    fail "$where is a MOS device with [llength $nodes] nodes, not drain, gate, source and bulk"
+                }
+                set parameters {}
+                foreach word [lrange $words $split end] {
+                    if {![regexp {^([^=]+)=([^=]+)$} $word -> key value]} {
+                        fail "$where has the field \"$word\", which is no parameter"
+                    }
+                    dict set parameters [string tolower $key] $value
+                }
+                set sizes {}
+                foreach {key default} {w "" l "" m 1 ng 1 nf 1} {
+                    if {[dict exists $parameters $key]} {
+                        set value [number [dict get $parameters $key] "$where, $key"]
+                        if {$value <= 0} {
+                            fail "$where has $key [dict get $parameters $key], which is not positive"
+                        }
+                    } elseif {$default eq ""} {
+                        fail "$where is a MOS device without $key"
+                    } else {
+                        set value $default
+                    }
+                    dict set sizes $key $value
+                }
+
+                # The kit's models take w as the total over ng fingers, so
+                # only m multiplies the gate area
+                set area [expr {[dict get $sizes w] * [dict get $sizes l] * [dict get $sizes m] * 1e12}]
+                set gate [expr {$gate + $area}]
+                incr devices
+                set fingers [expr {$fingers + max([dict get $sizes ng], [dict get $sizes nf]) * [dict get $sizes m]}]
+                if {[llength [lsort -unique $nodes]] == 1} {
+                    incr dummies
+                    set dummy_gate [expr {$dummy_gate + $area}]
+                }
+            }
+        }
+    }
+    return [dict create ports $ports devices $devices fingers $fingers gate_um2 $gate \
+        dummies $dummies dummy_gate_um2 $dummy_gate capacitance $capacitance nets $nets]
+}
+
+# Total wiring capacitance on a net, which must be there and loaded
+proc netlist::wiring {reading path net} {
+    if {![dict exists $reading nets $net]} {
+        fail "net $net does not appear in netlist $path"
+    }
+    set pieces [lsearch -all -inline -glob [dict keys [dict get $reading nets]] ${net}__*]
+    if {[llength $pieces]} {
+        fail "netlist $path splits net $net into pieces ([join [lrange $pieces 0 2] {, }]), as a resistance extraction does; the wiring figure needs a capacitance-only extraction"
+    }
+    if {![dict exists $reading capacitance $net]} {
+        fail "net $net has no wiring capacitance in netlist $path"
+    }
+    set farads [dict get $reading capacitance $net]
+    if {$farads <= 0} {
+        fail "net $net has a wiring capacitance of $farads F in netlist $path, not a positive one"
+    }
+    return $farads
 }
 
 proc rules::main {arguments} {
     set started [clock milliseconds]
-    set usage "usage: tclsh layout/rules.tcl FILE.gds \[--cell TOP\] \[--netlist FILE.spice\]"
+    set usage "usage: tclsh layout/rules.tcl FILE.gds --netlist FILE.spice \[--cell TOP\]"
     set path ""
     set wanted ""
     set netlist ""
@@ -1224,6 +1559,9 @@ proc rules::main {arguments} {
     if {$path eq ""} {
         fail "no GDS file given; $usage"
     }
+    if {$netlist eq ""} {
+        fail "no netlist given; $usage"
+    }
 
     # Read the stream, keeping the rule layers only
     set needed {}
@@ -1236,9 +1574,20 @@ proc rules::main {arguments} {
         puts "Skipped $records records of unknown type $type"
     }
     set top [gds::top_cell $order $wanted]
-    if {$netlist ne ""} {
-        check_netlist $netlist $top
+
+    # Read the extracted cell
+    set reading [netlist::read $netlist $top]
+    puts [format "Netlist %s: %s has %d MOS devices with %g fingers and %.2f um2 of gate, %d of them dummies with %.2f um2" \
+        $netlist $top [dict get $reading devices] [dict get $reading fingers] [dict get $reading gate_um2] \
+        [dict get $reading dummies] [dict get $reading dummy_gate_um2]]
+    if {[dict get $reading devices] == 0} {
+        fail "netlist $netlist has no MOS device in $top, so gate_density has nothing to measure"
     }
+    set vfp [netlist::wiring $reading $netlist vfp]
+    set vfn [netlist::wiring $reading $netlist vfn]
+    puts [format "Wiring capacitance: vfp %.2f fF, vfn %.2f fF" [expr {$vfp * 1e15}] [expr {$vfn * 1e15}]]
+    set mismatch [expr {abs($vfp - $vfn) / max($vfp, $vfn)}]
+
     set flat [gds::flatten $top]
     set layers {}
     set shapes 0
@@ -1254,6 +1603,22 @@ proc rules::main {arguments} {
         }
     }
 
+    # Take the gate density over the cell's extent on every layer
+    set extent [gds::extent $top]
+    if {[llength $extent] == 0} {
+        fail "cell $top holds no shape, so it has no area"
+    }
+    lassign $extent left bottom right top_edge
+    set width_um [expr {($right - $left) * $gds::unit_um}]
+    set height_um [expr {($top_edge - $bottom) * $gds::unit_um}]
+    set area_um2 [expr {$width_um * $height_um}]
+    puts [format "Cell %s spans %.3f by %.3f um, %.1f um2" $top $width_um $height_um $area_um2]
+    if {[dict get $reading gate_um2] > $area_um2} {
+        fail [format "the gate area of %s (%.2f um2) exceeds its cell's area (%.2f um2); the netlist's sizes are not in meters or belong to another cell" \
+            $top [dict get $reading gate_um2] $area_um2]
+    }
+    set density [expr {[dict get $reading gate_um2] / $area_um2}]
+
     set lub [latchup $layers]
 
     set violations 0
@@ -1264,6 +1629,8 @@ proc rules::main {arguments} {
     puts [format "Checked in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
     puts [format "lub_worst_um = %.3f" $lub]
     puts "metal_spacing_violations = $violations"
+    puts [format "gate_density = %.4f" $density]
+    puts [format "vf_wire_mismatch = %.4f" $mismatch]
 }
 
 if {[catch {rules::main $argv} message options]} {

@@ -1,10 +1,32 @@
-# LU.b and wide-metal spacing tests
+# Rule, density and wiring tests
 
 source [file join [file dirname [info script]] support.tcl]
 source [file join $::cases gdsgen.tcl]
+source [file join $::cases rules_netlist.tcl]
 
-# Run the rule script on a GDS file, as the sign-off bench does
+# Write a small netlist for the top cells TOP and second, with a balanced vfp and vfn
+proc plain_netlist {} {
+    set path [scratch_file plain.spice]
+    if {![file exists $path]} {
+        set elements [list [netlistgen::mos X0 {vfp vfp vss vss} sg13_lv_nmos w 0.2u l 0.13u] \
+            [netlistgen::capacitor C0 vfp vss 1f] [netlistgen::capacitor C1 vfn vss 1f]]
+        netlistgen::save $path [netlistgen::subckt TOP {vdd vss vfp vfn} $elements] \
+            [netlistgen::subckt second {vdd vss vfp vfn} $elements]
+    }
+    return $path
+}
+
+# Run the rule script on a GDS file, with the plain netlist unless one is given
 proc check_layout {args} {
+    if {"--netlist" ni $args} {
+        lappend args --netlist [plain_netlist]
+    }
+    return [run_rules {*}$args]
+}
+
+# Run the rule script as the sign-off bench does
+proc run_rules {args} {
+    puts "rules.tcl [join [lmap argument $args {file tail $argument}]]"
     set here [pwd]
     cd $::root
     set code [catch {exec [info nameofexecutable] [file join layout rules.tcl] {*}$args 2>@1} output options]
@@ -361,15 +383,201 @@ test rules-6.15 {netlist must define the measured cell} -body {
     set path [gdsgen::save [scratch_file netlist.gds] [gdsgen::flat [concat [list [gdsgen::rect Activ 0 0 1 1]] [tie 3 0 4 1]]]]
     set own [scratch_file own.spice]
     set other [scratch_file other.spice]
-    foreach {file text} [list $own "* tm_fvs\n.SUBCKT top a b\nr1 a b 1k\n.ends\n" $other "* other\n.subckt tm_bias a b\n.ends\n"] {
-        set channel [open $file w]
-        puts -nonewline $channel $text
-        close $channel
-    }
+    set channel [open $own w]
+    puts -nonewline $channel "* tm_fvs\n.SUBCKT top vfp vfn\nX1 vfp vfp vss vss sg13_lv_nmos w=0.2u l=0.13u\nC1 vfp vss 1f\nC2 vfn vss 1f\n.ends\n"
+    close $channel
+    set channel [open $other w]
+    puts -nonewline $channel "* other\n.subckt tm_bias a b\n.ends\n"
+    close $channel
     set matching [check_layout $path --netlist $own]
     set wrong [check_layout $path --netlist $other]
     set absent [check_layout $path --netlist [scratch_file absent.spice]]
     list [figure [dict get $matching output] lub_worst_um] {*}[failure $wrong] [failure_message $wrong] [failure_message $absent]
 } -match glob -result {3.000 1 1 0 {Error: netlist */other.spice defines no subcircuit TOP (it defines tm_bias)} {Error: netlist */absent.spice does not exist}}
+
+# Gate density
+
+# Write a netlist of one cell with the ports vdd, vss, vfp and vfn
+proc cell_netlist {name elements {cell TOP}} {
+    return [netlistgen::save [scratch_file $name.spice] [netlistgen::subckt $cell {vdd vss vfp vfn} $elements]]
+}
+
+# Capacitors that give vfp and vfn 1 fF each
+proc balanced {} {
+    return [list [netlistgen::capacitor Cw90 vfp vss 1f] [netlistgen::capacitor Cw91 vfn vss 1f]]
+}
+
+# Run a layout with a netlist and return one figure
+proc figure_with {name structures elements figure_name} {
+    set path [gdsgen::save [scratch_file $name.gds] [gdsgen::stream $structures]]
+    set result [check_layout $path --netlist [cell_netlist $name $elements]]
+    if {[dict get $result code] != 0} {
+        error "rules.tcl failed on $name: [dict get $result output]"
+    }
+    return [figure [dict get $result output] $figure_name]
+}
+
+# N+ area and tie inside a 20 by 10 um GatPoly frame, and a label outside it
+proc framed_layout {} {
+    set elements [list [gdsgen::rect GatPoly 0 0 20 10] [gdsgen::rect Activ 1 1 3 2]]
+    lappend elements {*}[tie 6 1 7 2] [gdsgen::text Metal1 100 100 vfp]
+    return [list [gdsgen::structure TOP $elements]]
+}
+
+test rules-7.1 {gate area counts m once each, not ng, and over the extent on every layer} -body {
+    # 20 + 4 + 3 + 1 + 2 + 1 um2 of gate in 200 um2; the resistor is no gate
+    set elements [list [netlistgen::mos X1 {d1 g1 vss vss} sg13_lv_nmos w 10u l 2u]]
+    lappend elements [netlistgen::mos X2 {d2 g2 vdd vdd} sg13_lv_pmos w 4u l 1u ng 2]
+    lappend elements [netlistgen::mos X3 {d3 g3 vss vss} sg13_lv_nmos w 1u l 1u m 3]
+    lappend elements [netlistgen::mos M4 {d4 g4 vss vss} sg13_lv_nmos w 2u l 0.5u]
+    lappend elements "X5 d5 g5 vss vss sg13_lv_nmos\n+ w=1u l=2u"
+    lappend elements [netlistgen::mos X6 {r1 r2} rppd w 0.5u l 10u]
+    lappend elements [netlistgen::mos X7 {vss vss vss vss} sg13_lv_nmos w 1e-6 l 1e-6]
+    figure_with density [framed_layout] [concat $elements [balanced]] gate_density
+} -result 0.1550
+
+test rules-7.2 {extent follows turned and mirrored placements, arrays and path ends} -body {
+    # Turned unit on x 9 to 10, mirrored array on x 20 to 34 and y -1 to 3,
+    # path with square ends on x -0.5 to 0.5 and y -0.5 to 6.5: 34.5 by 7.5 um
+    set unit [gdsgen::structure unit [list [gdsgen::rect GatPoly 0 0 4 1]]]
+    set elements [list [gdsgen::sref unit 10 0 -angle 90] [gdsgen::aref unit 3 2 20 0 {5 0} {0 3} -mirror 1]]
+    lappend elements [gdsgen::path GatPoly 1 {0 0 0 6} -type 2] [gdsgen::rect Activ 12 0 13 1] {*}[tie 15 0 16 1]
+    set structures [list $unit [gdsgen::structure TOP $elements]]
+    figure_with extent $structures [concat [list [netlistgen::mos X1 {d g vss vss} sg13_lv_nmos w 25.875u l 1u]] [balanced]] gate_density
+} -result 0.1000
+
+test rules-7.3 {only the chosen top cell sets the extent} -body {
+    set small [gdsgen::structure small [concat [list [gdsgen::rect Activ 0 0 1 1]] [tie 3 0 4 1]]]
+    set large [gdsgen::structure large [concat [list [gdsgen::rect GatPoly 0 0 100 100] [gdsgen::rect Activ 0 0 1 1]] [tie 3 0 4 1]]]
+    set path [gdsgen::save [scratch_file tops.gds] [gdsgen::stream [list $small $large]]]
+    set device [list [netlistgen::mos X1 {d g vss vss} sg13_lv_nmos w 1u l 1u]]
+    set result {}
+    foreach cell {small large} {
+        set netlist [cell_netlist tops_$cell [concat $device [balanced]] $cell]
+        lappend result [figure [dict get [check_layout $path --cell $cell --netlist $netlist] output] gate_density]
+    }
+    set result
+} -result {0.2033 0.0001}
+
+# Wiring of vfp and vfn
+
+# Capacitors that give the first net 42 fF and the second 28 fF
+proc unequal_wiring {first second} {
+    set elements [list [netlistgen::mos X1 [list $first $first vss vss] sg13_lv_nmos w 1u l 1u]]
+    lappend elements [netlistgen::capacitor Cw0 $first vss 30f] [netlistgen::capacitor Cw1 $first $second 1e-14]
+    lappend elements [netlistgen::capacitor C2 n1 $first 2e-15] [netlistgen::capacitor C3 $second vdd c=18fF]
+    # Neither a capacitor on one net nor one between other nets counts
+    lappend elements [netlistgen::capacitor C4 $second $second 5f] [netlistgen::capacitor C5 n1 vss 7f]
+    return $elements
+}
+
+proc wiring_of {name elements} {
+    set path [gdsgen::save [scratch_file $name.gds] [gdsgen::stream [framed_layout]]]
+    set result [check_layout $path --netlist [cell_netlist $name $elements]]
+    set output [dict get $result output]
+    regexp -line {^Wiring capacitance: .*$} $output line
+    return [list [figure $output vf_wire_mismatch] $line]
+}
+
+test rules-8.1 {mismatch of a known pair, and the same with vfp and vfn swapped} -body {
+    concat [wiring_of vfp_larger [unequal_wiring vfp vfn]] [wiring_of vfn_larger [unequal_wiring vfn vfp]]
+} -result {0.3333 {Wiring capacitance: vfp 42.00 fF, vfn 28.00 fF} 0.3333 {Wiring capacitance: vfp 28.00 fF, vfn 42.00 fF}}
+
+test rules-8.2 {equal wiring gives no mismatch} -body {
+    lindex [wiring_of equal [concat [list [netlistgen::mos X1 {vfp vfn vss vss} sg13_lv_nmos w 1u l 1u]] [balanced]]] 0
+} -result 0.0000
+
+# Netlists and cells that must fail
+
+# Match a list element by element with glob patterns
+customMatch globlist {apply {{expected actual} {
+    expr {[llength $expected] == [llength $actual] && ![llength [lmap pattern $expected value $actual {
+        if {[string match $pattern $value]} continue
+        set value
+    }]]}
+}}}
+
+# Run the framed layout with a netlist written from the given text
+proc framed_with_text {name text} {
+    set path [gdsgen::save [scratch_file $name.gds] [gdsgen::stream [framed_layout]]]
+    set netlist [scratch_file $name.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel $text
+    close $channel
+    return [check_layout $path --netlist $netlist]
+}
+
+proc framed_with {name elements} {
+    set path [gdsgen::save [scratch_file $name.gds] [gdsgen::stream [framed_layout]]]
+    return [check_layout $path --netlist [cell_netlist $name $elements]]
+}
+
+test rules-9.1 {no netlist given, or a missing file, fails} -body {
+    set path [gdsgen::save [scratch_file given.gds] [gdsgen::stream [framed_layout]]]
+    set none [run_rules $path]
+    set absent [check_layout $path --netlist [scratch_file nowhere.spice]]
+    list {*}[failure $none] [failure_message $none] {*}[failure $absent] [failure_message $absent]
+} -match glob -result {1 1 0 {Error: no netlist given; usage: *} 1 1 0 {Error: netlist */nowhere.spice does not exist}}
+
+test rules-9.2 {netlist without a MOS device fails} -body {
+    set result [framed_with no_mos [concat [list "R1 vfp vfn 1k" [netlistgen::mos X2 {r1 r2} rppd w 0.5u l 10u]] [balanced]]]
+    list {*}[failure $result] [failure_message $result]
+} -match glob -result {1 1 0 {Error: netlist */no_mos.spice has no MOS device in TOP, so gate_density has nothing to measure}}
+
+test rules-9.3 {vfp missing, or vfn without capacitance, fails} -body {
+    set device [netlistgen::mos X1 {d vfn vss vss} sg13_lv_nmos w 1u l 1u]
+    set missing [framed_with_text no_vfp ".subckt TOP vdd vss\n$device\nC1 vfn vss 1f\n.ends\n"]
+    set unloaded [framed_with no_load [list $device [netlistgen::capacitor C1 vfp vss 1f]]]
+    list {*}[failure $missing] [failure_message $missing] {*}[failure $unloaded] [failure_message $unloaded]
+} -match glob -result {1 1 0 {Error: net vfp does not appear in netlist */no_vfp.spice} 1 1 0 {Error: net vfn has no wiring capacitance in netlist */no_load.spice}}
+
+test rules-9.4 {garbled netlists fail} -body {
+    set device [netlistgen::mos X1 {d g vss vss} sg13_lv_nmos w 1u l 1u]
+    set cases [list \
+        value [concat [list $device [netlistgen::capacitor C1 vfp vss 1f] [netlistgen::capacitor C2 vfn vss many]]] \
+        fields [concat [list $device [netlistgen::capacitor C1 vfp vss "1f cap_cmim"]] [balanced]] \
+        length [concat [list [netlistgen::mos X1 {d g vss vss} sg13_lv_nmos w 1u]] [balanced]] \
+        nodes [concat [list [netlistgen::mos X1 {d g vss} sg13_lv_nmos w 1u l 1u]] [balanced]] \
+        size [concat [list [netlistgen::mos X1 {d g vss vss} sg13_lv_nmos w 1u l 1u m 0]] [balanced]] \
+        line [concat [list $device "%% 1 2"] [balanced]] \
+        meters [concat [list [netlistgen::mos X1 {d g vss vss} sg13_lv_nmos w 10 l 1]] [balanced]]]
+    set messages {}
+    foreach {name elements} $cases {
+        set result [framed_with garbled_$name $elements]
+        lappend messages [failure $result] [failure_message $result]
+    }
+    set result [framed_with_text truncated ".subckt TOP vdd vss vfp vfn\n$device\nC1 vfp vss 1f\n"]
+    lappend messages [failure $result] [failure_message $result]
+    set messages
+} -match globlist -result {{1 1 0} {Error: line 5 of netlist */garbled_value.spice (C2) has the value "many", which is no number}
+    {1 1 0} {Error: line 4 of netlist */garbled_fields.spice (C1) has 5 fields, not the name, two nodes and value of a wiring capacitor}
+    {1 1 0} {Error: line 3 of netlist */garbled_length.spice (X1) is a MOS device without l}
+    {1 1 0} {Error: line 3 of netlist */garbled_nodes.spice (X1) is a MOS device with 3 nodes, not drain, gate, source and bulk}
+    {1 1 0} {Error: line 3 of netlist */garbled_size.spice (X1) has m 0, which is not positive}
+    {1 1 0} {Error: line 4 of netlist */garbled_line.spice (%%) is no SPICE element}
+    {1 1 0} {Error: the gate area of TOP (10000000000000.00 um2) exceeds its cell's area (200.00 um2)*}
+    {1 1 0} {Error: netlist */truncated.spice ends inside subcircuit TOP, so it is truncated}}
+
+test rules-9.5 {hierarchical netlist, and a net split by resistance extraction, fail} -body {
+    set device [netlistgen::mos X1 {d g vss vss} sg13_lv_nmos w 1u l 1u]
+    set inner [netlistgen::subckt pair {a b} [list $device]]
+    set outer [netlistgen::subckt TOP {vdd vss vfp vfn} [concat [list "X2 vfp vfn pair"] [balanced]]]
+    set nested [framed_with_text nested "$inner$outer"]
+    set split [framed_with split [concat [list $device [netlistgen::capacitor C3 vfp__1 vss 1f]] [balanced]]]
+    list {*}[failure $nested] [failure_message $nested] {*}[failure $split] [failure_message $split]
+} -match glob -result {1 1 0 {Error: line 5 of netlist */nested.spice (X2) places subcircuit pair; only a flat netlist is read} 1 1 0 {Error: netlist */split.spice splits net vfp into pieces (vfp__1)*}}
+
+test rules-9.6 {GDS without the named cell fails} -body {
+    set path [gdsgen::save [scratch_file other_cell.gds] [gdsgen::stream [framed_layout]]]
+    set result [check_layout $path --cell tm_fvs --netlist [cell_netlist other_cell [concat [list [netlistgen::mos X1 {d g vss vss} sg13_lv_nmos w 1u l 1u]] [balanced]] tm_fvs]]
+    list {*}[failure $result] [failure_message $result]
+} -result {1 1 0 {Error: cell tm_fvs is not in the GDS file}}
+
+test rules-9.7 {placement at 45 degrees fails even with no rule layer in the cell} -body {
+    set unit [gdsgen::structure unit [list [gdsgen::rect GatPoly 0 0 4 1]]]
+    set top [gdsgen::structure TOP [concat [list [gdsgen::sref unit 30 0 -angle 45] [gdsgen::rect Activ 0 0 1 1]] [tie 3 0 4 1]]]
+    set result [check_layout [gdsgen::save [scratch_file angle_poly.gds] [gdsgen::stream [list $unit $top]]]]
+    list {*}[failure $result] [failure_message $result]
+} -result {1 1 0 {Error: cell TOP places unit at 45.0 degrees; only multiples of 90 degrees are handled}}
 
 finish

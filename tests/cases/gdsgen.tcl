@@ -2,7 +2,7 @@
 
 namespace eval gdsgen {
     variable layers {
-        Activ {1 0}  pSD {14 0}  nSDBlock {7 21}  NWell {31 0}  PWellBlock {46 21}  Cont {6 0}
+        Activ {1 0}  GatPoly {5 0}  pSD {14 0}  nSDBlock {7 21}  NWell {31 0}  PWellBlock {46 21}  Cont {6 0}
         Metal1 {8 0}  Metal2 {10 0}  Metal3 {30 0}  Metal4 {50 0}  Metal5 {67 0}  TopMetal2 {134 0}
     }
     # One database unit is 1 nm
