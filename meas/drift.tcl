@@ -22,10 +22,15 @@ namespace eval drift {
   --excess-name NAME  figure name of the excess (default corrector_excess_pct)
   --jump-pct P      a point further than P percent of the reference value from the
                     line through its neighbours fails the run (default 0.1)
-  --log FILE        ngspice log of the run; a transient operating point in it fails}
+  --log FILE        ngspice log of the run; a transient operating point in it fails,
+                    unless it comes before a restart from a rail ramp}
 
     # Line that ngspice prints when the operating point falls back on a transient
     variable fallback_marker "Transient op started"
+
+    # Line that bench/drift.sp prints before its sweeps once a rail ramp has
+    # started a core that its first operating point left stopped
+    variable restart_marker "drift: operating points from the guesses of the rail ramp"
 }
 
 # Value at temperature t, linear between the two sweep points around it.
@@ -158,15 +163,22 @@ proc drift::check_jumps {path signal temperatures values reference limit_pct} {
     }
 }
 
-# Fail when ngspice fell back on a transient operating point
+# Fail when ngspice fell back on a transient operating point.
+# An operating point before a restart from a rail ramp is left out, because
+# the sweeps that are judged start from the end of that ramp.
 proc drift::check_log {path} {
     variable fallback_marker
+    variable restart_marker
     if {![file isfile $path]} {
         error "ngspice log $path does not exist"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    set restart [string last $restart_marker $text]
+    if {$restart >= 0} {
+        set text [string range $text $restart end]
+    }
     if {[string first $fallback_marker $text] >= 0} {
         error "$path: the operating point converged only through a transient, so the sweep may carry an unsettled node"
     }

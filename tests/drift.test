@@ -273,6 +273,42 @@ test drift-5.8 {command fails on a missing log and passes a clean one} -body {
         [dict get $clean code] [figure [dict get $clean stdout] drift_pct]
 } -result [list 1 1 0 [format %.6g [parabola_drift 35.0 5e-6]]]
 
+proc write_log {name lines} {
+    set path [scratch_file $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+test drift-5.9 {transient operating point before a restart from a rail ramp passes} -body {
+    set path [rawgen::temperature_sweep [scratch_file restarted.raw] $sweep [parabola $sweep 35.0 5e-6]]
+    set log [write_log restarted.log {
+        "Note: Transient op started" "Note: Transient op finished successfully"
+        "drift: the core is not in its running state after its operating point, starting it from a 10 us rail ramp"
+        "drift: operating points from the guesses of the rail ramp"
+        "Note: Starting dynamic gmin stepping" "Note: Dynamic gmin stepping completed"
+    }]
+    set run [run_script drift.tcl --raw $path --signal vf --log $log]
+    list [dict get $run code] [dict get $run stderr] [figure [dict get $run stdout] drift_pct]
+} -result [list 0 {} [format %.6g [parabola_drift 35.0 5e-6]]]
+
+test drift-5.10 {transient operating point after a restart from a rail ramp fails} -body {
+    set path [rawgen::temperature_sweep [scratch_file late.raw] $sweep [parabola $sweep 35.0 5e-6]]
+    set results {}
+    foreach {name lines} {
+        after.log {"drift: operating points from the guesses of the rail ramp" "Note: Transient op started"}
+        both.log {"Note: Transient op started" "drift: operating points from the guesses of the rail ramp"
+            "Note: Transient op started"}
+        other.log {"Note: Transient op started" "drift: starting it from a 10 us rail ramp"}
+    } {
+        set run [run_script drift.tcl --raw $path --signal vf --log [write_log $name $lines]]
+        lappend results [dict get $run code] [dict get $run stdout] \
+            [string match "*$name: the operating point converged only through a transient*" [dict get $run stderr]]
+    }
+    set results
+} -result {1 {} 1 1 {} 1 1 {} 1}
+
 # Corrector on against off on the same die
 
 test drift-6.1 {excess is on minus off when the corrector adds drift} -body {
