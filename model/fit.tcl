@@ -256,6 +256,12 @@ proc fit::value_at {times values t} {
 # ln|v - final| over the span where the error lies between span_low and
 # span_high times the band, weighted by the time each point stands for.
 # Returns {dead tau start} in s and in the unit of the values.
+# A record that starts within span_high bands of its final value, or whose
+# fitted line stands nearer to the final value at the release than its start
+# (a fast first rise, an overshoot), settles as its line does, not as its
+# start does. Its start is then moved onto the line at span_high bands, on the
+# side of the fitted span, so that the law leaves and re-enters the band as the
+# record does.
 proc fit::wake_law {times values final release percent} {
     variable span_high
     variable span_low
@@ -271,9 +277,6 @@ proc fit::wake_law {times values final release percent} {
     }
     set start [value_at $times $values $release]
     set step [expr {abs($start - $final)}]
-    if {!($step > $span_high * $band)} {
-        error "it starts within [expr {$span_high * $percent}]% of its final value, so there is no wake to fit"
-    }
 
     # Find the span after the last excursion beyond span_high bands
     set last [expr {[llength $times] - 1}]
@@ -293,7 +296,13 @@ proc fit::wake_law {times values final release percent} {
     if {$high_index eq ""} {
         set high_index [expr {$first_after - 1}]
     }
-    if {$low_index eq "" || $low_index == $last} {
+
+    # Give a record that stays within span_low bands the law of a settled output
+    if {$low_index eq ""} {
+        set tau [expr {[lindex $times $first_after] - $release}]
+        return [list 0.0 $tau $start]
+    }
+    if {$low_index == $last} {
         error "it is still [format %.3g [expr {abs([lindex $values end] - $final) / $band}]] bands\
             from its final value at the end of the record"
     }
@@ -306,6 +315,9 @@ proc fit::wake_law {times values final release percent} {
         set distance [expr {abs([lindex $values $i] - $final)}]
         if {$distance < $span_low * $band || $distance > $span_high * $band} {
             continue
+        }
+        if {[llength $xs] == 0} {
+            set first_value [lindex $values $i]
         }
         set before [lindex $times [expr {max($i - 1, 0)}]]
         set after [lindex $times [expr {min($i + 1, $last)}]]
@@ -322,10 +334,24 @@ proc fit::wake_law {times values final release percent} {
     }
     set tau [expr {-1.0 / $slope}]
 
-    # A record that starts faster than one exponential gives a negative dead
-    # time. It is held at zero, so the model then settles later than the record.
-    set dead [expr {max(0.0, $tau * ($intercept - log($step)))}]
-    return [list $dead $tau $start]
+    # Hold the start until the fitted line reaches it
+    if {$step > $span_high * $band} {
+        set dead [expr {$tau * ($intercept - log($step))}]
+        if {$dead >= 0.0} {
+            return [list $dead $tau $start]
+        }
+    }
+
+    # Start on the fitted line where it crosses span_high bands, or where it
+    # stands at the release
+    set amplitude [expr {$span_high * $band}]
+    set dead [expr {$tau * ($intercept - log($amplitude))}]
+    if {$dead < 0.0} {
+        set dead 0.0
+        set amplitude [expr {exp($intercept)}]
+    }
+    set side [expr {$first_value >= $final ? 1.0 : -1.0}]
+    return [list $dead $tau [expr {$final + $side * $amplitude}]]
 }
 
 # Wake rows {name T dead tau start} of one transient and its operating point

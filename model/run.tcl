@@ -37,6 +37,14 @@ namespace eval model {
         {Transient op started}
     }
 
+    # Line that the wake deck prints before the operating point of the core in
+    # power-down. There every supply path is off and the inner nodes of the
+    # series strings sit at voltages set by leakage, so ngspice may find that
+    # point only through its transient operating point. That point starts the
+    # wake transient and is not a point of a sweep, so the transient fallback
+    # is accepted after this line and nowhere else.
+    variable powered_down_marker "model: operating point of the core in power-down"
+
     variable environment {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 }
 
@@ -308,6 +316,7 @@ write final.raw vf vfn iout0 iout1 iout2 iout3
 alterparam pd_hold=} $::env(SIGNOFF_VDD) {
 alterparam en_hold=0
 reset
+echo "} $model::powered_down_marker {"
 tran 0.1u 155u 0 0.5u
 let vf = v(vfp) - v(vfn)
 let vfn = v(vfn)
@@ -323,9 +332,31 @@ write wake.raw vf vfn iout0 iout1 iout2 iout3
     return $deck
 }
 
+# First line of an ngspice log that marks a failed run, trimmed, or "" for a
+# clean log. A transient operating point is a failure except after the line
+# that opens the power-down point of the wake deck.
+proc model::failed_line {text} {
+    variable failures
+    variable powered_down_marker
+    set powered_down 0
+    foreach line [split $text \n] {
+        if {[string first $powered_down_marker $line] >= 0} {
+            set powered_down 1
+        }
+        foreach pattern $failures {
+            if {$powered_down && $pattern eq "Transient op started"} {
+                continue
+            }
+            if {[regexp -- $pattern $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return ""
+}
+
 # Run one deck in its own folder and check its log and raw files
 proc model::simulate {name deck raws} {
-    variable failures
     set folder [file join $::env(SIGNOFF_DIR) $name]
     file mkdir $folder
     foreach raw $raws {
@@ -341,7 +372,9 @@ proc model::simulate {name deck raws} {
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path >& $log} message options]
+    # Line-buffered stdout keeps the deck's echo lines in order with the
+    # notes that ngspice writes to stderr, which the powered-down marker needs
+    set failed [catch {exec stdbuf -oL ngspice -b $path >& $log} message options]
     cd $here
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set channel [open $log r]
@@ -354,12 +387,9 @@ proc model::simulate {name deck raws} {
         }
         error "ngspice did not run $name.sp: $message"
     }
-    foreach line [split $text \n] {
-        foreach pattern $failures {
-            if {[regexp -- $pattern $line]} {
-                error "$name.sp failed: \"[string trim $line]\"; see $log"
-            }
-        }
+    set line [failed_line $text]
+    if {$line ne ""} {
+        error "$name.sp failed: \"$line\"; see $log"
     }
     set paths {}
     foreach raw $raws {
@@ -686,13 +716,17 @@ proc model::main {} {
         $model_rail_raw $temperature $vdd $log]
 
     # Run the committed parameters of this corner, which the sequencer's bench reads
+    # Without them committed_change_pct is left out, so that its row fails as
+    # not measured while the rows of the fresh fit are still judged.
     set committed [file join $root model params $::env(SIGNOFF_CORNER).txt]
-    if {![file isfile $committed]} {
-        error "$committed is missing; run make model-params"
+    if {[file isfile $committed]} {
+        lassign [run_model $committed $vdd [file join $directory committed]] committed_static committed_wake
+        dict set figures committed_change_pct [committed_change $static_raw $model_wake_raw \
+            $committed_static $committed_wake $log]
+    } else {
+        say "$committed is missing, so committed_change_pct is not printed; run make model-params"
+        puts $log "committed parameters: $committed is missing"
     }
-    lassign [run_model $committed $vdd [file join $directory committed]] committed_static committed_wake
-    dict set figures committed_change_pct [committed_change $static_raw $model_wake_raw \
-        $committed_static $committed_wake $log]
     close $log
     dict for {name value} $figures {
         puts [cli::figure $name $value]

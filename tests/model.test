@@ -108,6 +108,82 @@ test model-1.7 {settling time of a two-pole record is predicted, not copied} -bo
     list [expr {$share > 1e-3}] [expr {$share < 0.05}]
 } -result {1 1}
 
+# Settling time that a fitted law predicts, in s
+proc law_settling {law final percent} {
+    lassign $law dead tau start
+    set band [expr {$percent / 100.0 * abs($final)}]
+    set step [expr {abs($start - $final)}]
+    return [expr {$step > $band ? $dead + $tau * log($step / $band) : 0.0}]
+}
+
+# Record that starts at start, then leaves for peak after the release and
+# decays back to final with tau from excursion s on
+proc excursion {times start peak final excursion tau} {
+    lmap t $times {
+        set elapsed [expr {$t - $::release}]
+        if {$elapsed <= 0.0} {
+            set start
+        } elseif {$elapsed < $excursion} {
+            expr {$start + ($peak - $start) * $elapsed / $excursion}
+        } else {
+            expr {$final + ($peak - $final) * exp(-($elapsed - $excursion) / $tau)}
+        }
+    }
+}
+
+test model-1.9 {record that starts within 10 percent of final and rises away settles as it does} -body {
+    # From 5 bands below, out to 50 bands above at 3 us, back with 2 us:
+    # settled to 1% after 3 + 2 ln 50 us, at 10 bands after 3 + 2 ln 5 us
+    set times [rawgen::range 0.0 155e-6 0.05e-6]
+    set values [excursion $times 0.95 1.5 1.0 3e-6 2e-6]
+    set law [fit::wake_law $times $values 1.0 $release 1]
+    lassign $law dead tau start
+    list [within {2e-6 1e-3} $tau] [within [list [expr {3e-6 + 2e-6 * log(5.0)}] 1e-3] $dead] \
+        [within {1.1 1e-9} $start] \
+        [within [list [expr {3e-6 + 2e-6 * log(50.0)}] 1e-3] [law_settling $law 1.0 1]] \
+        [within [list [settle::measure $times $values 1.0 0.01 $release 30e-6] 2e-3] [law_settling $law 1.0 1]]
+} -result {1 1 1 1 1}
+
+test model-1.10 {record that starts within 10 percent of final and falls away settles as it does} -body {
+    # From 2 bands above, down to 40 bands below at 3 us, back with 2 us
+    set times [rawgen::range 0.0 155e-6 0.05e-6]
+    set values [excursion $times 1.02 0.6 1.0 3e-6 2e-6]
+    set law [fit::wake_law $times $values 1.0 $release 1]
+    lassign $law dead tau start
+    list [within {2e-6 1e-3} $tau] [within [list [expr {3e-6 + 2e-6 * log(4.0)}] 1e-3] $dead] \
+        [within {0.9 1e-9} $start] \
+        [within [list [expr {3e-6 + 2e-6 * log(40.0)}] 1e-3] [law_settling $law 1.0 1]]
+} -result {1 1 1 1}
+
+test model-1.11 {record that starts at 8 bands and decays at once starts from the release} -body {
+    set times [rawgen::range 0.0 155e-6 0.05e-6]
+    set values [modelgen::wake_values $times 1.08 1.0 0.0 2e-6]
+    set law [fit::wake_law $times $values 1.0 $release 1]
+    lassign $law dead tau start
+    list $dead [within {2e-6 1e-3} $tau] [within {1.08 1e-3} $start] \
+        [within [list [expr {2e-6 * log(8.0)}] 1e-3] [law_settling $law 1.0 1]]
+} -result {0.0 1 1 1}
+
+test model-1.13 {record that rises fast past its final value settles as its overshoot decays} -body {
+    # From 50 bands below, up to 15 bands above at 1 us, back with 2 us: the
+    # line stands at 25 bands at the release, short of the start, so holding
+    # the start would settle after 2 ln 50 us instead of 1 + 2 ln 15 us
+    set times [rawgen::range 0.0 155e-6 0.05e-6]
+    set values [excursion $times 0.5 1.15 1.0 1e-6 2e-6]
+    set law [fit::wake_law $times $values 1.0 $release 1]
+    lassign $law dead tau start
+    list [within {2e-6 1e-3} $tau] [within {1.1 1e-9} $start] \
+        [within [list [expr {1e-6 + 2e-6 * log(15.0)}] 1e-3] [law_settling $law 1.0 1]] \
+        [within [list [settle::measure $times $values 1.0 0.01 $release 30e-6] 2e-3] [law_settling $law 1.0 1]]
+} -result {1 1 1 1}
+
+test model-1.12 {record that stays within its band is settled at the release} -body {
+    set times [rawgen::range 0.0 155e-6 0.05e-6]
+    set values [lmap t $times {expr {1.0 + 0.002 * sin($t / 1e-6)}}]
+    set law [fit::wake_law $times $values 1.0 $release 1]
+    list [lindex $law 0] [law_settling $law 1.0 1] [expr {[lindex $law 1] > 0.0}]
+} -result {0.0 0.0 1}
+
 test model-1.8 {parameter file names its generator and run and holds every law} -body {
     set path [fit::parameters [with out [scratch_file header.txt]]]
     set channel [open $path r]
@@ -255,5 +331,21 @@ test model-3.10 {model without the wake law of an output stops} -body {
     close $channel
     model_run $path
 } -returnCodes error -match glob -result {the model stopped in vvp: *has no wake row for iout2*}
+
+test model-4.1 {a transient operating point voids a model deck} -body {
+    model::failed_line "Circuit: wake\nNote: Transient op started\nNote: Transient op finished successfully\n"
+} -result {Note: Transient op started}
+
+test model-4.2 {a transient operating point after the power-down line is accepted} -body {
+    model::failed_line "Circuit: wake\n$model::powered_down_marker\nNote: Transient op started\nNote: Transient op finished successfully\n"
+} -result {}
+
+test model-4.3 {an error after the power-down line still voids the deck} -body {
+    model::failed_line "$model::powered_down_marker\nNote: Transient op started\nError: timestep too small\n"
+} -result {Error: timestep too small}
+
+test model-4.4 {a transient operating point before the power-down line voids the deck} -body {
+    model::failed_line "Note: Transient op started\n$model::powered_down_marker\n"
+} -result {Note: Transient op started}
 
 finish
