@@ -240,11 +240,9 @@ module tm_seq_tb;
     period_ns = 1000.0 / clock_mhz;
     $display("tm_seq at %0.3f MHz around %s at %0.1f C", clock_mhz, `MODEL_PARAMS, temp_c);
 
-    // Wake the reference model and release reset
+    // Wake the reference model and let it settle before any check reads its
+    // values: while it is still waking, its outputs are not final values
     #1000 reference_pd = 1'b0;
-    #4000 rst_n = 1'b1;
-    repeat (5) @(posedge clk);
-    checking = 1'b1;
     #(300_000.0);
 
     // Check that the reference has settled to sensible values
@@ -256,6 +254,12 @@ module tm_seq_tb;
         fail($sformatf("final iout%0d of %g A is outside 30 to 300 nA", index, final_current(index)));
     $display("final vf %0.4f mV, outputs %0.2f %0.2f %0.2f %0.2f nA", (reference_vfp - reference_vfn) * 1e3,
       reference0 * 1e9, reference1 * 1e9, reference2 * 1e9, reference3 * 1e9);
+
+    // Release reset, then check the idle core before the first sample
+    rst_n = 1'b1;
+    repeat (5) @(posedge clk);
+    checking = 1'b1;
+    #(100_000.0);
 
     $display("sequence: plain samples");
     take_sample("three outputs", 4'b1011, 400_000.0, 200_000.0, 1);
