@@ -9,8 +9,11 @@ simulation, and reported only faults they could show with a failing case. A
 second reading of the plan added cases R-1 and R-2. The first cut was then read
 device by device and run bench by bench at the three corners and on 30 and 100
 mismatch samples (RV-1 to RV-7), and the revised plan was read once more, with
-no simulation (RV-8 to RV-12). The table keeps each fault that held, what was
-changed and the bench or run that covers it now.
+no simulation (RV-8 to RV-12). The core with tm_fvs drawn was then run at the
+skewed corners, on 100 drift samples at ss_cold and ff_hot, with a .noise run
+and with rail and pd pulses (RV-13 to RV-20), and the plan that followed was
+read once more with no simulation (RV-21 to RV-25). The table keeps each fault
+that held, what was changed and the bench or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -102,9 +105,10 @@ changed and the bench or run that covers it now.
      - The sequencer counts settling in clk cycles but no clk frequency is
        given, so ready can rise before the core has settled.
      - high
-     - The sequencer must state its clk range and count at least 50 us at the
-       fastest clk, checked in microseconds by its bench. Not built yet.
-     - pending (sequencer)
+     - tm_seq states its clk range (0.8 to 1.2 MHz) and counts 64 cycles,
+       53.3 us at the fastest clk; its bench checks ready in microseconds
+       against the slowest committed wake law of the model.
+     - row ``logic``; planted fault ``seq_count_short``
    * - RV-1
      - Under mismatch IPTAT/IREF1 at 25 C spread 0.68 to 1.59, the low
        comparator stayed on over the whole range on some dies, and 7 of 30
@@ -128,8 +132,12 @@ changed and the bench or run that covers it now.
        uncorrected curve was a hump at ff_hot and falling at ss_cold.
      - high
      - tm_fvs was re-sized so that the slope with the corrector off is nulled
-       and the curve convex at all three corners.
-     - row ``corrector_excess`` at every corner
+       at every corner. The curve was convex at three corners then; after
+       the re-null for five corners it is concave at each (6 to 32 µV of
+       bow), and the corrector's gains are bounded so that it cannot add
+       more than 0.05 points (RV-21).
+     - rows ``corrector_excess`` at every corner and
+       ``corrector_excess_samples``
    * - RV-4
      - tm_bias set its current with 1 um2 units, so one output spread 13% (1
        sigma) and no row saw it.
@@ -153,9 +161,12 @@ changed and the bench or run that covers it now.
      - The output cascode of tm_bias had 61 mV of saturation margin at
        ss_cold, 1.1 V and 0 C.
      - medium
-     - The stacks of tm_bias are re-sized for 0.1 V of margin. The tightest
-       margins are listed in the error budget.
-     - ``make crossings`` at slow and cold, error budget
+     - The stacks of tm_bias were re-sized; the output cascode xcf still has
+       44 mV at ss_cold, 1.1 V and 0 C (6.1 VT, about 0.2% of current
+       error), against 0.1 V. Open until tm_bias is drawn. The tightest
+       margins at ss_cold and sf_cold are listed in the error budget.
+     - ``signoff/pending`` item ``rv7-margin``, error budget, ``make
+       crossings`` at slow and cold
    * - RV-8
      - A model that took vf with the corrector off from the whole core would
        test only the correction term.
@@ -186,10 +197,12 @@ changed and the bench or run that covers it now.
    * - RV-11
      - At ff_hot any hot-end pull-down counted in full as excess.
      - high
-     - The uncorrected curve is convex at all three corners, and each end's
-       gain is set at ff, where that end bows least.
-     - drift with the corrector off at each corner (``drift_off_pct``), row
-       ``corrector_excess``
+     - The gains are bounded (end currents at most 10 pA on the nominal die),
+       so a hot-end pull-down stays below the excess row at every corner and
+       on 30 dies at ff_hot. The uncorrected curve is concave at every corner,
+       which a pull-down cannot mend; the drift is met without it.
+     - drift with the corrector off at each corner (``drift_off_pct``), rows
+       ``corrector_excess`` and ``corrector_excess_samples``
    * - RV-12
      - The logic row ran at one end of the clk range against the model's tt
        wake law, and the wake law was never checked against the transistors.
@@ -202,3 +215,110 @@ changed and the bench or run that covers it now.
        and runs the committed parameters against the fresh fit.
      - rows ``logic``, ``model_wake`` and ``model_params``; planted fault
        ``seq_count_short`` (fails ``logic``)
+   * - RV-13
+     - Drift at the fs skew reached 0.984 to 0.988% with the corrector on,
+       and 5 of 10 dies at fs exceeded 1%: the slope null balanced nMOS
+       against pMOS size terms that ss and ff move together.
+     - high
+     - The lock runs five corners. M1 and M2 are built from one 6/8 unit,
+       MD1 and MD2 from one 5/3 unit, and the slope is nulled against the
+       real bias law at all five corners (0.163 to 0.293% with the corrector
+       on).
+     - row ``drift`` at five corners in ``core`` and ``fvs``; ``make
+       mismatch`` (100 drift samples at each corner)
+   * - RV-14
+     - The rail moved vf by 1.024% at fs, 1.1 V, 70 C, because M1 and M2 had
+       their bulk on vdd.
+     - high
+     - M1 and M2 sit in their own n-well on their common source vs, with
+       their dummies tied to vs in the schematic; 0.030 to 0.052% across the
+       rail.
+     - row ``supply`` at five corners; LVS of ``fvs``, which matches the
+       dummies of the schematic
+   * - RV-15
+     - On real dies at ff_hot the corrector added up to 0.63 points and 2 of
+       100 dies drifted past 1%, while its excess was judged on the nominal
+       die only.
+     - high
+     - The gains are bounded and the curvature is left to tm_fvs; the excess
+       is judged on 30 dies at tt and ff_hot, and 100 drift samples a corner
+       are recorded.
+     - rows ``corrector_excess_samples`` and ``drift_samples`` at tt and
+       ff_hot; ``make mismatch`` (``doc/mismatch.md``)
+   * - RV-16
+     - The noise of vf was never budgeted (0.084% of vf at tt from 0.1 Hz
+       to 1 kHz).
+     - high
+     - A .noise bench of the whole core at its running point, a noise line
+       split by device in the error budget, and the pair and the feed copies
+       sized for flicker.
+     - row ``noise`` at five corners (``bench/noise.sp``); error budget
+   * - RV-17
+     - The model is a table of block runs and its wake law is fitted to the
+       whole-core wake that model_wake compares it with.
+     - medium
+     - Open: the model written as its equations, with a wake law from block
+       runs, belongs to a later stage.
+     - ``signoff/pending`` items ``model-equations`` and
+       ``core:spec:model_wake``
+   * - RV-18
+     - tm_fvs had 7% gate density, and its wiring loaded vfp with 539 fF
+       against 345 fF on vfn.
+     - medium
+     - tm_fvs is redrawn in folded arrays with dummy rings, vfp and vfn are
+       routed side by side on the same layers, and the gate area split is
+       recorded in the error budget.
+     - rows ``gate_density`` and ``vf_wire_mismatch`` of ``fvs``; row
+       ``mismatch_sigma``; ``signoff/pending`` item ``fvs-area-goal``
+   * - RV-19
+     - A user can break vf at its pins unawares, and the outputs' compliance
+       was never characterised.
+     - medium
+     - Open: the datasheet's load limits and a compliance bench belong to a
+       later stage.
+     - ``signoff/pending`` item ``pin-limits``
+   * - RV-20
+     - On a fresh clone ``make all`` failed without a GDS of tm_fvs, and
+       ``make layout`` rewrote the committed picture.
+     - medium
+     - The GDS is a file target that ``make all`` and ``make check`` build;
+       only ``make picture`` writes the committed picture.
+     - ``make all`` and ``make check`` on a clean clone (``.ci/run``)
+   * - RV-21
+     - A ratio IPTAT/IREF1 within 2% sigma cannot be reached while IREF1
+       copies tm_bias, and 2% is ±8 K, not ±5 K.
+     - high
+     - The 2% target is dropped; the gains are bounded (end currents at most
+       10 pA on the nominal die) and the curvature is left to tm_fvs. The
+       crossovers stay outside ±5 K.
+     - rows ``corrector_excess_samples`` and ``drift_samples`` at tt and
+       ff_hot; ``signoff/pending`` item ``crossovers``
+   * - RV-22
+     - The drift budget assumed 12 mV while ff_hot gave 8.4 mV, and the
+       bias law had no line of its own.
+     - high
+     - vf is 13.94 mV at ff_hot and 19.58 mV at ss_cold; the budget is in
+       µV at ff_hot with a bias-law line, and vf's feed sensitivity fell to
+       0.22 to 0.26 mV per e-fold at 25 C.
+     - row ``drift`` at five corners; error budget
+   * - RV-23
+     - The noise row could not be met at ff_hot with a larger pair alone.
+     - high
+     - Noise budget split by device, both halves and the copies sized, vf at
+       ff_hot raised to 13.9 mV; 0.092% there.
+     - row ``noise`` at five corners
+   * - RV-24
+     - Wake at ff_hot and 0 C had 4 µs of margin, set by icorr.
+     - high
+     - The IPTAT line is built of 1u/4u units; icorr settles within 5.5 µs,
+       and the worst wake is 36.8 µs at sf_cold, 70 C (26% margin). The
+       node-by-node budget at ff_hot, 0 C is in the error budget.
+     - row ``wake`` at five corners, at 0 and 70 C;
+       ``meas/wake_nodes.tcl``
+   * - RV-25
+     - The product rule leaves a PTAT residual ηn·VT·Λ·(1 − r), which a pair
+       from one unit does not remove.
+     - medium
+     - MD1 and MD2 share one unit, so Λ = 0; r is read from the device
+       tables at five corners and recorded in the error budget.
+     - row ``drift`` at five corners; ``doc/devices.md``

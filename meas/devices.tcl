@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] cli.tcl]
 namespace eval devices {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    variable corners {tt ss ff}
+    variable corners {tt ss ff sf fs}
     variable types {nmos pmos}
     variable lengths {0.13 0.5 1 2 5 10}
     variable widths {0.3 1 2 5 10}
@@ -36,7 +36,7 @@ namespace eval devices {
     variable usage {usage: tclsh meas/devices.tcl [options]
   --output FILE     Markdown tables to write (default doc/devices.md)
   --work DIR        folder for the decks, logs and raw files (default build/devices)
-  --corners LIST    process corners, e.g. "tt ss" (default "tt ss ff")
+  --corners LIST    process corners, e.g. "tt ss" (default "tt ss ff sf fs")
   --jobs N          ngspice runs at a time, 1 or 2 (default 1)}
 }
 

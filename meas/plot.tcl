@@ -7,20 +7,27 @@ source [file join $root meas settle.tcl]
 
 namespace eval plot {
     variable config signoff/core.toml
-    variable output build/plot/doc
     variable published doc/plots
     variable folder build/plot
+    variable output build/plot/doc
     variable generator "meas/plot.tcl (make plot)"
-    variable corners {tt ss_cold ff_hot}
-    variable processes {tt tt ss_cold ss ff_hot ff}
+    variable corners {tt ss_cold ff_hot sf_cold fs_hot}
+    variable all_corners $corners
+    variable processes {tt tt ss_cold ss ff_hot ff sf_cold sf fs_hot fs}
+    variable colours {tt #1f5fa8 ss_cold #2e8b57 ff_hot #c0392b sf_cold #8e44ad fs_hot #d68910}
+    variable schematic 0
     variable wake_temp 0
     variable release 100e-6
     variable jobs [expr {[info exists ::env(CORES)] ? $::env(CORES) : 2}]
 
-    variable usage {usage: tclsh meas/plot.tcl [--reuse] [--from-run FOLDER]
-  --reuse            draw again from the runs that make plot left in build/plot
+    variable usage {usage: tclsh meas/plot.tcl [--reuse] [--from-run FOLDER] [--corner LIST] [--schematic] [--work FOLDER]
+  --reuse            draw again from the runs that make plot left in the work folder
   --from-run FOLDER  read the raw files of a whole sign-off run of signoff/core.toml
-                     (e.g. build/signoff/core) instead of running the benches}
+                     (e.g. build/signoff/core) instead of running the benches
+  --corner LIST      draw these corners only, with commas between them; doc/plots
+                     is written only when every corner is drawn
+  --schematic        simulate the schematics even where a block is drawn
+  --work FOLDER      folder of the runs and curves (default build/plot)}
 }
 
 # Describe each bench run
@@ -34,8 +41,10 @@ proc plot::runs {} {
     foreach corner $corners {
         lappend runs [dict create name supply_$corner bench supply corner $corner at "" case $corner]
     }
-    lappend runs [dict create name wake_tt bench wake corner tt at temp=$wake_temp \
-        case [format tt_temp_%.1f $wake_temp]]
+    foreach corner $corners {
+        lappend runs [dict create name wake_$corner bench wake corner $corner at temp=$wake_temp \
+            case [format %s_temp_%.1f $corner $wake_temp]]
+    }
     return $runs
 }
 
@@ -43,11 +52,15 @@ proc plot::runs {} {
 proc plot::locate {run source} {
     variable folder
     variable config
+    variable schematic
     if {$source eq ""} {
         set top [file join $folder [dict get $run name]]
         set command [list signoff sim $config [dict get $run bench] --corner [dict get $run corner] --samples 0]
         if {[dict get $run at] ne ""} {
             lappend command --at [dict get $run at]
+        }
+        if {$schematic} {
+            lappend command --schematic
         }
         lappend command -j 1 --out $top
     } else {
@@ -310,8 +323,8 @@ proc plot::any_corner {command corner bench} {
 # Draw the change from the 25 C value at every corner in one picture
 proc plot::drift_summary {results} {
     variable output
+    variable colours
     set picture [file join $output drift.png]
-    set colours {tt #1f5fa8 ss_cold #2e8b57 ff_hot #c0392b}
     set curves {}
     foreach result $results {
         set corner [dict get $result corner]
@@ -322,7 +335,7 @@ proc plot::drift_summary {results} {
     }
     set tags [lsort -unique [lmap result $results {dict get $result tag}]]
     set script [preamble $picture [list \
-        "drift bench at tt, ss_cold and ff_hot, [join $tags {; }], data in drift_CORNER.dat" \
+        "drift bench at [corner_list [lmap result $results {dict get $result corner}]], [join $tags {; }], data in drift_CORNER.dat" \
         [any_corner [dict get [lindex $results 0] command] [dict get [lindex $results 0] corner] drift]]]
     append script "
 set title 'Change of vf from its 25 C value, corrector on (solid) and off (dashed)'
@@ -332,7 +345,7 @@ set xrange \[0:70\]
 set yrange \[-1.1:1.1\]
 set xtics 10
 set ytics 0.25 format '%.2f'
-set key at graph 0.5, graph 0.3 center center maxrows 2
+set key at graph 0.5, graph 0.22 center center maxrows 4 font ',9'
 set arrow 1 from 0, 1 to 70, 1 nohead lw 1 lc rgb '#888888'
 set arrow 2 from 0, -1 to 70, -1 nohead lw 1 lc rgb '#888888'
 set label 1 'limit +-1.0%' at 1, 0.93 left font ',8' tc rgb '#666666'
@@ -344,6 +357,7 @@ plot [join $curves {, }]
 # Draw vf against the rail at every corner
 proc plot::supply {runs} {
     variable output
+    variable colours
     set grid ""
     set columns {vdd_v}
     set sweeps {}
@@ -383,13 +397,12 @@ proc plot::supply {runs} {
     }
     set data [file join $output supply.dat]
     write_data $data [list \
-        "Floating voltage vf against the rail vdd at tt, ss_cold and ff_hot, corrector on" \
+        "Floating voltage vf against the rail vdd at [corner_list [lmap sweep $sweeps {dict get $sweep corner}]], corrector on" \
         [format "Run: supply bench (bench/supply.sp), dc vdd %.2f to %.2f V, each corner at its own temperature" [lindex $grid 0] [lindex $grid end]] \
         {*}$header] $columns $rows
     puts "plot: wrote [file tail $data]"
 
     set picture [file join $output supply.png]
-    set colours {tt #1f5fa8 ss_cold #2e8b57 ff_hot #c0392b}
     set curves {}
     set column 3
     foreach sweep $sweeps {
@@ -401,7 +414,7 @@ proc plot::supply {runs} {
     }
     set tags [lsort -unique [lmap sweep $sweeps {dict get $sweep tag}]]
     set script [preamble $picture [list \
-        "supply bench at tt, ss_cold and ff_hot, [join $tags {; }]" \
+        "supply bench at [corner_list [lmap sweep $sweeps {dict get $sweep corner}]], [join $tags {; }]" \
         [any_corner [dict get [lindex $sweeps 0] command] [dict get [lindex $sweeps 0] corner] supply]]]
     append script "
 set title 'Change of vf from its value at 1.2 V against the rail'
@@ -436,10 +449,11 @@ proc plot::thin {times step} {
 proc plot::wake {run} {
     variable output
     variable release
+    set corner [dict get $run corner]
     set case [dict get $run case_folder]
     set plot [settle::transient [file join $case wake.raw] ""]
     set reference [settle::transient [file join $case ref.raw] ""]
-    set conditions [conditions $plot tt]
+    set conditions [conditions $plot $corner]
     set times [rawfile::scale $plot]
     set hold [expr {$settle::hold_share * ([lindex $times end] - $release)}]
 
@@ -476,10 +490,10 @@ proc plot::wake {run} {
     set vf [dict get $signals vf]
     set iout [dict get $signals iout0]
     set tag [netlist_tag [dict get $run top]]
-    set data [file join $output wake_tt.dat]
+    set data [file join $output wake_$corner.dat]
     write_data $data [list \
-        "Wake transient of vf and iout0 after the pd release at tt, [dict get $conditions temp] C" \
-        "Run: wake bench (bench/wake.sp) at tt, [dict get $conditions vdd] V, [dict get $conditions temp] C, pd released with the enables at 100 us, corr_en high" \
+        "Wake transient of vf and iout0 after the pd release at $corner, [dict get $conditions temp] C" \
+        "Run: wake bench (bench/wake.sp) at $corner, [dict get $conditions vdd] V, [dict get $conditions temp] C, pd released with the enables at 100 us, corr_en high" \
         "Netlists: $tag" \
         "Command: [dict get $run command]" \
         [format "Finals from the reference core: vf %.5f mV, iout0 %.4f nA" [expr {[dict get $vf final] * 1e3}] [expr {[dict get $iout final] * 1e9}]] \
@@ -488,13 +502,13 @@ proc plot::wake {run} {
         {time_after_release_us vf_mv iout0_na} $rows
     puts "plot: wrote [file tail $data]"
 
-    set picture [file join $output wake_tt.png]
+    set picture [file join $output wake_$corner.png]
     set height 560
     set script [preamble $picture [list \
-        "wake bench at tt ([dict get $conditions vdd] V, [dict get $conditions temp] C), $tag" \
+        "wake bench at $corner ([dict get $conditions vdd] V, [dict get $conditions temp] C), $tag" \
         "[dict get $run command]"] $height]
     append script "
-set multiplot layout 3, 1 margins 0.11, 0.97, [format %.3f [expr {70.0 / $height}]], 0.93 spacing 0, 0.05 title 'Wake-up after the pd release, tt, [dict get $conditions vdd] V, [dict get $conditions temp] C'
+set multiplot layout 3, 1 margins 0.11, 0.97, [format %.3f [expr {70.0 / $height}]], 0.93 spacing 0, 0.05 title 'Wake-up after the pd release, $corner, [dict get $conditions vdd] V, [dict get $conditions temp] C'
 set xrange \[-10:150\]
 set xtics 10
 set arrow 2 from 50, graph 0 to 50, graph 1 nohead lc rgb '#888888'
@@ -539,22 +553,70 @@ plot '$data' using 1:$column with lines lw 2 lc rgb '#1f5fa8' title '$name'[expr
         }
     }
     append script "unset multiplot\n"
-    gnuplot wake_tt $script $picture
-    return [dict create temp [dict get $conditions temp] vf_us [dict get $vf settle_us] iout0_us [dict get $iout settle_us]]
+    gnuplot wake_$corner $script $picture
+    return [dict create corner $corner temp [dict get $conditions temp] vf_us [dict get $vf settle_us] iout0_us [dict get $iout settle_us]]
 }
 
-proc plot::main {arguments} {
+# Name corners in prose, e.g. "tt, ss_cold and ff_hot"
+proc plot::corner_list {corners} {
+    if {[llength $corners] < 2} {
+        return [join $corners]
+    }
+    return "[join [lrange $corners 0 end-1] {, }] and [lindex $corners end]"
+}
+
+# Read the options into the namespace's settings
+proc plot::options {arguments} {
+    variable corners
+    variable all_corners
+    variable schematic
+    variable folder
     variable output
-    variable published
-    set reuse [expr {"--reuse" in $arguments}]
-    set options [cli::parse [lsearch -all -inline -not -exact $arguments --reuse] {--from-run {single}}]
+    set flags {}
+    foreach flag {--reuse --schematic} {
+        dict set flags $flag [expr {$flag in $arguments}]
+        set arguments [lsearch -all -inline -not -exact $arguments $flag]
+    }
+    set options [cli::parse $arguments {--from-run {single} --corner {single} --work {single}}]
+    set schematic [dict get $flags --schematic]
+
+    if {[dict exists $options corner]} {
+        set corners {}
+        foreach corner [split [dict get $options corner] ,] {
+            if {$corner ni $all_corners} {
+                cli::usage_error "--corner names $corner, which is none of [join $all_corners {, }]"
+            }
+            if {$corner ni $corners} {
+                lappend corners $corner
+            }
+        }
+    }
+    if {[dict exists $options work]} {
+        set folder [dict get $options work]
+        set output [file join $folder doc]
+    }
+
     set source ""
     if {[dict exists $options from-run]} {
         set source [dict get $options from-run]
         if {![file isdirectory [file join $source spec]]} {
             cli::usage_error "$source holds no spec folder, so it is not a sign-off run of $plot::config"
         }
+        if {$schematic} {
+            cli::usage_error "--schematic applies to fresh runs, not to the runs of --from-run"
+        }
     }
+    return [dict create reuse [dict get $flags --reuse] source $source]
+}
+
+proc plot::main {arguments} {
+    variable output
+    variable published
+    variable folder
+    variable corners
+    variable all_corners
+    set options [options $arguments]
+    set source [dict get $options source]
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not installed (Debian package gnuplot-nox)"
     }
@@ -562,10 +624,10 @@ proc plot::main {arguments} {
     # Run the benches, or find the whole run's folders
     set runs [lmap run [runs] {locate $run $source}]
     set started [clock seconds]
-    if {$source eq "" && !$reuse} {
+    if {$source eq "" && ![dict get $options reuse]} {
         simulate $runs
     } elseif {$source eq ""} {
-        puts "plot: reading the runs in $plot::folder"
+        puts "plot: reading the runs in $folder"
     } else {
         puts "plot: reading the raw files of $source"
     }
@@ -574,21 +636,27 @@ proc plot::main {arguments} {
 
     # Draw each curve
     set drift {}
+    set wakes {}
     foreach run $runs {
-        if {[dict get $run bench] eq "drift"} {
-            lappend drift [drift_corner $run]
+        switch -- [dict get $run bench] {
+            drift {lappend drift [drift_corner $run]}
+            wake {lappend wakes [wake $run]}
         }
     }
     drift_summary $drift
     set sweeps [supply [lmap run $runs {expr {[dict get $run bench] eq "supply" ? $run : [continue]}}]]
-    set wake [wake [lindex [lmap run $runs {expr {[dict get $run bench] eq "wake" ? $run : [continue]}}] 0]]
 
-    # Publish the curves only once every one of them is drawn
-    file mkdir $published
-    foreach path [lsort [glob -directory $output *.dat *.png]] {
-        file copy -force $path $published
+    # Publish the curves only once every one of them is drawn at every corner
+    set count [llength [glob -directory $output *]]
+    if {$corners eq $all_corners} {
+        file mkdir $published
+        foreach path [lsort [glob -directory $output *.dat *.png]] {
+            file copy -force $path $published
+        }
+        puts "plot: copied $count files to $published"
+    } else {
+        puts "plot: drew $count files at [corner_list $corners] into $output, and left $published as it was"
     }
-    puts "plot: copied [llength [glob -directory $output *]] files to $published"
 
     # Report the figures read off the curves
     puts "plot: vf at 0, 25 and 70 C (mV), corrector on / off"
@@ -606,8 +674,10 @@ proc plot::main {arguments} {
         puts [format "plot: supply at %s, %s C: vf %.4f mV at 1.2 V, change %.3f%% over 1.1 to 1.32 V" \
             [dict get $sweep corner] [dict get $sweep temp] [expr {[dict get $sweep nominal] * 1e3}] [dict get $sweep change]]
     }
-    puts [format "plot: wake at tt, %s C: vf settled in %.2f us, iout0 in %.2f us" \
-        [dict get $wake temp] [dict get $wake vf_us] [dict get $wake iout0_us]]
+    foreach wake $wakes {
+        puts [format "plot: wake at %s, %s C: vf settled in %.2f us, iout0 in %.2f us" \
+            [dict get $wake corner] [dict get $wake temp] [dict get $wake vf_us] [dict get $wake iout0_us]]
+    }
     puts "plot: done in [expr {[clock seconds] - $started}] s"
 }
 

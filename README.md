@@ -1,8 +1,8 @@
 # temper-millivolt
 
-temper-millivolt is the duty-cycled bias core of an IHP SG13G2 body-sensor chip. It runs from the always-on rail (1.1 to 1.32 V) on sg13_lv MOS only and is powered up by the system for each sample. Its main output is a resistorless floating voltage vf = vfp − vfn of 12.9 mV at the typical corner, which the temperature channel uses to build its PTAT current. Four gated outputs of 100 nA bias the rest of the sensor front end.
+temper-millivolt is the duty-cycled bias core of an IHP SG13G2 body-sensor chip. It runs from the always-on rail (1.1 to 1.32 V) on sg13_lv MOS only and is powered up by the system for each sample. Its main output is a resistorless floating voltage vf = vfp − vfn of 16.8 mV at the typical corner, which the temperature channel uses to build its PTAT current. Four gated outputs of 100 nA bias the rest of the sensor front end.
 
-The floating voltage is the circuit of Ueno et al. (Floating reference voltage circuit for PTAT current generation using subthreshold MOS characteristics, section 3.1): two unequal nMOS diodes MD1 and MD2 drive a pMOS pair M1-M2, whose drains feed the nMOS diodes M3 and M4. The sizes hold K3·K2·KD2 = K4·K1·KD1 exactly, so vf is the sum of the size-dependent threshold differences. Their temperature coefficients are chosen to cancel at all three process corners. A piecewise-linear corrector after section 4.2 of the same paper pulls the ends of the curve down by injecting current into MD2 below a low and above a high crossover temperature.
+The floating voltage is the circuit of Ueno et al. (Floating reference voltage circuit for PTAT current generation using subthreshold MOS characteristics, section 3.1): two unequal nMOS diodes MD1 and MD2 drive a pMOS pair M1-M2, whose drains feed the nMOS diodes M3 and M4. The sizes hold K3·K2·KD2 = K4·K1·KD1 exactly, so vf is the sum of the size-dependent threshold differences. Their temperature coefficients are chosen to cancel at all five process corners. A piecewise-linear corrector after section 4.2 of the same paper can pull the ends of the curve down by injecting current into MD2 below a low and above a high crossover temperature; its gains are bounded, because its crossovers move by tens of kelvin between dies, so the curve is set by tm_fvs.
 
 ```
             vdd ────────────────────────────────────────────────────────────────
@@ -18,55 +18,61 @@ The floating voltage is the circuit of Ueno et al. (Floating reference voltage c
 
 ## Results
 
-The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) on a clean clone of commit 8158194, on 2026-12-24, which took 22 minutes on 8 cores. Later commits changed only documents and the way `model/run.tcl` takes the model's final values, which was rerun with the tcltest suite and the model bench at tt and gave the same figures. tm_fvs is drawn, so every transistor row runs on its extracted netlist (capacitance only) with the other blocks as schematic, and the table calls that extracted. Rows tagged model compare the real-number model with those transistors. The verdicts were SIGNOFF PASS for the core and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 42,658 µm²). The items of `signoff/pending` are the project's own aims and exclusions, which signoff does not judge.
+The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) by `.ci/run` on a clean clone of commit e48e04e, on 2026-12-25, with an empty HOME, which took 19 minutes on 8 cores; the commit after it changed only documents. Every row runs at the five corners tt, ss_cold, ff_hot, sf_cold and fs_hot unless its Where says otherwise. tm_fvs is drawn, so every transistor row runs on its extracted netlist (capacitance only) with the other blocks as schematic, and the table calls that extracted. Rows tagged model compare the real-number model with those transistors. The verdicts were SIGNOFF OPEN for the core (only model_wake failed, and it is listed in `signoff/pending`, so the core is not signed off; only SIGNOFF PASS is) and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 29,915 µm²).
 
 | Row | Limit | Worst | Where | Range | Tag |
 |---|---|---|---|---|---|
-| drift (corrector on) | ≤ 1.0% | 0.318% | tt | 0.069 to 0.318% | extracted |
-| mismatch_sigma | ≤ 5% of the mean | 3.62% | tt, 30 samples | mean 12.9 mV | extracted |
-| wake | ≤ 50 µs | 46.0 µs | ff_hot, 0 C | 23.8 to 46.0 µs | extracted |
-| supply | ≤ 1.0% | 0.933% | ff_hot | 0.66 to 0.93% | extracted |
-| active_current | ≤ 3 µA | 2.28 µA | tt | | extracted |
-| pd_current | ≤ 50 nA | 21.0 nA | ff_hot, 70 C | 2.1 to 21.0 nA | extracted |
-| model | ≤ 2% of nominal | 0.0016% | ff_hot | 0.0007 to 0.0016% | model |
-| function_tt | 10 to 20 mV | 12.94 mV | tt | | extracted |
-| function | 7.5 to 25 mV | 8.40 mV | ff_hot | 8.40 to 17.90 mV | extracted |
+| drift (corrector on) | ≤ 1.0% | 0.292% | ff_hot | 0.163 to 0.292% | extracted |
+| mismatch_sigma | ≤ 5% of the mean | 3.48% | tt, 30 samples | | extracted |
+| wake | ≤ 50 µs | 36.8 µs | sf_cold, 70 C | 26.4 to 36.8 µs | extracted |
+| supply | ≤ 1.0% | 0.052% | ff_hot | 0.030 to 0.052% | extracted |
+| active_current | ≤ 3 µA | 2.26 µA | tt | | extracted |
+| pd_current | ≤ 50 nA | 11.5 nA | ff_hot, 70 C | 0.88 to 11.5 nA | extracted |
+| model | ≤ 2% of nominal | 0.0023% | sf_cold | 0.0013 to 0.0023% | model |
+| function_tt | 10 to 20 mV | 16.78 mV | tt | | extracted |
+| function | 7.5 to 25 mV | 19.54 mV | ss_cold | 13.90 to 19.54 mV | extracted |
 | outputs_tt | ≤ 10% | 0.17% | tt | | extracted |
 | outputs | ≤ 40% | 13.1% | ff_hot | 0.17 to 13.1% | extracted |
 | outputs_off | ≤ 1 nA | 0.045 nA | ff_hot | | extracted |
 | startup | ≤ 40% | 13.2% | ff_hot, 70 C | 0.9 to 13.2% | extracted |
-| startup_ptat | 0.8 to 1.25 | 1.2475 | ff_hot, 70 C | 0.942 to 1.2475 | extracted |
-| stability | ≤ −3 dB | −4.34 dB | ss_cold | −5.52 to −4.34 dB | extracted |
+| startup_ptat | 0.8 to 1.25 | 1.2251 | ff_hot, 70 C | 0.900 to 1.2251 | extracted |
+| stability | ≤ −3 dB | −4.39 dB | ss_cold | −5.47 to −4.39 dB | extracted |
 | logic | 0 failures | 0 | 0.8 and 1.2 MHz, slowest law | | model and RTL |
-| flow_setup | ≥ 0 ns | 655.6 ns | slow | 655.6 to 656.1 ns | routed |
-| flow_hold | ≥ 0 ns | 0.115 ns | fast | 0.115 to 0.347 ns | routed |
-| flow_violations | 0 | 0 | | 126 cells | routed |
-| wake_ptat (own) | 0.8 to 1.25 | 1.2475 | ff_hot, 70 C | 0.942 to 1.2475 | extracted |
-| drift_samples (own) | ≤ 1.0% each | 0.644% | tt, sample 2 | 30 samples | extracted |
-| corrector_excess (own) | ≤ 0.05 points | 0 | every corner | | extracted |
-| outputs_mismatch (own) | ≤ 5% of the mean | 3.02% | tt, 30 samples | | extracted |
-| model_wake (own) | ≤ 10% | 0.37% | tt | 0.16 to 0.37% | model |
-| model_drift (own) | ≤ 1.0% | 0.318% | tt | 0.068 to 0.318% | model |
-| model_supply (own) | ≤ 2% | 0.058% | ff_hot | 0.002 to 0.058% | model |
+| flow_setup | ≥ 0 ns | 655.6 ns | slow | | routed |
+| flow_hold | ≥ 0 ns | 0.115 ns | fast | | routed |
+| flow_violations | 0 | 0 | | | routed |
+| wake_ptat (own) | 0.8 to 1.25 | 1.2251 | ff_hot, 70 C | 0.900 to 1.2251 | extracted |
+| drift_samples (own) | ≤ 1.0% each | 0.659% | ff_hot, sample 5 | 30 samples at tt and at ff_hot | extracted |
+| corrector_excess_samples (own) | ≤ 0.05 points each | 0.0199 | ff_hot, sample 4 | 30 samples at tt and at ff_hot | extracted |
+| noise (own) | ≤ 0.1% of vf | 0.092% | ff_hot | 0.057 to 0.092% | extracted, .noise at the running point |
+| corrector_excess (own) | ≤ 0.05 points | 0.0143 | ff_hot | 0 to 0.0143 | extracted |
+| outputs_mismatch (own) | ≤ 5% of the mean | 2.92% | tt, 30 samples | | extracted |
+| model_wake (own) | ≤ 10% | 11.7%, missed | fs_hot | 2.1 to 11.7%; sf_cold 10.8%, missed | model |
+| model_drift (own) | ≤ 1.0% | 0.293% | ff_hot | 0.163 to 0.293% | model |
+| model_supply (own) | ≤ 2% | 0.0026% | sf_cold | 0.0012 to 0.0026% | model |
 | model_params (own) | ≤ 0.1% | 0 | every corner | | model |
-| lub_tie_distance (own, tm_fvs) | ≤ 20 µm | 5.49 µm | layout | | drawn |
+| lub_tie_distance (own, tm_fvs) | ≤ 20 µm | 10.97 µm | layout | | drawn |
 | metal_spacing (own, tm_fvs) | 0 | 0 | layout | | drawn |
-| drift_stretch (stretch) | ≤ 0.5% | 0.318% | tt | met | extracted |
-| drift_mismatch (stretch) | ≤ 2% | 0.644% | tt, 30 samples | met | extracted |
+| gate_density (own, tm_fvs) | ≥ 0.20 | 0.309 | layout | | drawn |
+| vf_wire_mismatch (own, tm_fvs) | ≤ 0.10 | 0.0067 | layout | | extracted |
+| drift_stretch (stretch) | ≤ 0.5% | 0.292% | ff_hot | met | extracted |
+| drift_mismatch (stretch) | ≤ 2% | 0.376% | tt, sample 22 | met | extracted |
 
-With the corrector off the drift is 0.369% at tt, 0.121% at ss_cold and 0.363% at ff_hot (the drift bench's drift_off_pct), and the corrector adds nothing at any corner. The model predicts vf at 25 C as 12.940, 17.905 and 8.401 mV and its settling time as 28.3, 30.2 and 27.8 µs at tt, ss_cold and ff_hot, against the transistors' 28.4, 30.1 and 27.9 µs (vf and the outputs, at 0 and 70 C). It agrees so closely because it is composed of the same block runs that make up the core. The flow's violations count the router, the antenna check and the kit's KLayout deck, without its 15 density and coverage markers (listed in `signoff/pending`).
+model_wake is missed at the two skewed corners at 0 C and is listed in `signoff/pending` (key `core:spec:model_wake`): there the transistors' vf rings back to 0.9 of its band after it first settles, and the model's single time constant includes that return. The model's rewrite as its equations, with a wake law from block runs, belongs to a later stage. With the corrector off the drift is 0.168, 0.202, 0.278, 0.165 and 0.179% at tt, ss_cold, ff_hot, sf_cold and fs_hot (Plot run of `make plot`), and the corrector adds at most 0.0143 points. The ngspice operating points of the wake and core benches start from the core in power-down, where the inner nodes of the off series strings float, and ngspice reaches some of them only through its transient fallback, which signoff notes.
 
-All four planted faults are caught: the pair of the IPTAT loop left at half its width fails the stability row (−2.49 dB at ss_cold), the low output device of tm_curv drawn at 1 µm instead of 10 µm fails model_drift (1.84% at ff_hot), the sequencer's count one bit short fails the logic row (398 failures), and the layout without its inner tie rows fails the LU.b row. The tightest margins are startup_ptat and wake_ptat at ff_hot and 70 C (0.2%), the supply row (7%) and the wake row, where icorr sets the figure (8%).
+All four planted faults are caught: the pair of the IPTAT loop left at half its width fails the stability row (−2.29 dB at ss_cold), the low output device of tm_curv drawn as a 5.75u/0.5u finger fails model_drift (2.07% at ff_hot), the sequencer's count one bit short fails the logic row (824 failures), and the layout without its inner tie rows fails the LU.b row (29.57 µm). The tightest margins are noise at ff_hot (8%), drift_samples at ff_hot (34%), the wake row (26%) and startup_ptat and wake_ptat at ff_hot and 70 C (2%).
 
-Longer records are make targets, run outside CI: `make mismatch` (300 and 100 samples, `doc/mismatch.md`: sigma over mean of vf 3.95%, of one output 3.39%, of IPTAT/IREF1 7.95%, and every one of 100 drift samples within 1%), `make crossings` (`doc/crossings.md`: every row met at ss with 1.32 V, ff with 1.1 V and both passives crossings) and `make plot` (`doc/plots`, the datasheet's curves). `doc/datasheet.md` is the user's guide to the core.
+Longer records are make targets, run outside CI: `make mismatch` (`doc/mismatch.md`: on 300 samples at tt the sigma over mean of vf is 3.00%, of one output 3.36% and of IPTAT/IREF1 8.30%; 100 drift samples at each of the five corners are all within 1%, the worst 0.796% at ff_hot), `make crossings` (`doc/crossings.md`: every row met at ss with 1.32 V, ff with 1.1 V and both passives crossings) and `make plot` (`doc/plots`, the datasheet's curves at five corners). `doc/datasheet.md` is the user's guide to the core, and `doc/error_budget.md` holds the drift, noise, mismatch and wake budgets.
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Rows that are not met, goals that are missed and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Setup
 
-The project needs ngspice 45, Magic, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Tcl 8.6 with tcltest, GNU make, netpbm, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command. `make plot` also needs gnuplot (Debian package gnuplot-nox), which it installs when it is missing. `signoff` is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Tcl 8.6 with tcltest, GNU make, netpbm, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command. `make plot` also needs gnuplot (Debian package gnuplot-nox), which it installs when it is missing.
 
-Run the core at the typical corner, with its floating voltage and its drift with and without the corrector:
+`signoff` is a tool that the project needs: it is the project's sign-off, and the project does not build or change it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+On a fresh machine two commands do all the set-up. Run the core at the typical corner, with its floating voltage and its drift with and without the corrector (it draws tm_fvs first):
 
     make all
 
@@ -74,22 +80,24 @@ Run the tests, as CI does (tcltest suite, the drawn tm_fvs, then `signoff run` w
 
     make check
 
+Both take the number of parallel simulations from `CORES`, which defaults to the number of processors (`make check CORES=4`). Each simulation runs one ngspice thread. The layout picture in `doc/` is written only by `make picture`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cir/` | One subcircuit a block: tm_bias, tm_fvs, tm_curv, tm_mirror, and tm_core, which only instantiates them |
 | `bench/` | ngspice decks, one for each figure group of the specification, and `curv.sp` for the corrector alone |
-| `meas/` | Tcl measurement code: raw-file reader, drift and settling figures, device tables |
+| `meas/` | Tcl measurement code: raw-file reader, drift, settling and noise figures, device tables, and the scripts of `make mismatch`, `make crossings`, `make plot` and the node-by-node wake (`meas/wake_nodes.tcl`) |
 | `tests/` | tcltest suite (`tests/all.tcl`), with generators of test inputs in `tests/cases/` |
 | `layout/` | Magic Tcl of the drawn tm_fvs, its picture, and the project's own LU.b and wide-metal spacing check |
 | `model/` | Real-number SystemVerilog model of tm_core, its parameter fit from block runs, its bench and the committed parameters of each corner (`model/params`, written by `make model-params`) |
 | `rtl/` | The sequencer tm_seq, its testbench around the model, its reset test and the logic bench script |
 | `flow/` | OpenROAD-flow-scripts configuration, constraints and the script that runs tm_seq through the kit's stock flow |
-| `signoff/` | The configurations `core.toml` and `fvs.toml`, the copies of the locked limits, the pending list |
+| `signoff/` | The configurations `core.toml` and `fvs.toml`, the copies of the locked limits (`bias`, `curv` and `mirror` are for the blocks not drawn yet and no configuration includes them), the pending list |
 | `doc/` | Datasheet, error budget, design review, failure notes, device tables, and the datasheet's curves in `doc/plots` (written by `make plot`) |
 
-`make devices` writes `doc/devices.md`, the sizing tables of sg13_lv MOS at tt, ss and ff. `curv.sp` prints IPTAT/IREF1, the two crossover temperatures and the end currents of the corrector at the corner it runs (`signoff sim signoff/core.toml curv --corner tt`).
+`make devices` writes `doc/devices.md`, the sizing tables of sg13_lv MOS at tt, ss, ff, sf and fs. `curv.sp` prints IPTAT/IREF1, the two crossover temperatures and the end currents of the corrector at the corner it runs (`signoff sim signoff/core.toml curv --corner tt`).
 
 ## Benches
 
@@ -98,8 +106,9 @@ Every deck instantiates tm_core, loads vfp and vfn with the gates of a subthresh
 | Bench | Figures | How |
 |---|---|---|
 | core | vfloat_mv, iout_error_pct, ioff_na | Transient: wake, two outputs on and two off, then swapped |
-| drift | drift_pct, drift_off_pct, vfloat25_mv | DC sweep 0 to 70 C in 2.5 C steps from the running state, corrector on and off |
+| drift | drift_pct, drift_off_pct, corrector_excess_pct, vfloat25_mv | DC sweep 0 to 70 C in 2.5 C steps from the running state, one core with the corrector on and then off; a die that falls into the zero state is started from a rail ramp |
 | mismatch | vfloat_mv | Operating point from the running state, 30 fixed-seed samples |
+| noise | vf_noise_pct, vf_noise_uv | .noise of the whole core at its running point, v(vfp, vfn) from 0.1 Hz to 1 kHz, with the split by device in the run's log |
 | wake | settle_us, iptat_ratio | Transient: pd release on a steady rail, finals from a second core started by a supply ramp |
 | supply | vfloat_change_pct | DC sweep of the rail from 1.1 to 1.32 V |
 | active, pd | idd_ua, idd_na | End of a transient, four outputs on, or after a sample with pd asserted |

@@ -109,3 +109,55 @@ The kit's KLayout deck gave 15 markers on the final GDS, all of them global dens
 ## Plot script and its tools
 
 A Tcl read pipe whose output goes to a file is refused ("standard output was redirected"), so the plot script opens the pipe with `2>@1` and copies what it reads to the log. gnuplot 6.0 drew a linked right axis with no tic labels for a span of 0.3%, so the script sets the step itself, and the terminal is `noenhanced` so that underscores stay underscores. The supply bench wrote no raw file, so it now writes `supply.raw`. The pictures are drawn in `build/plot/doc` and copied into `doc/plots` only when all of them succeed, because an early version left a partial set behind after a missing input.
+
+## Model wake deck stopped by its power-down point at sf_cold
+
+At sf_cold and 0 C the model bench stopped at the wake deck with "Transient op started", which the bench takes as a failed run. The deck first computes the operating point of the core with pd asserted. There every supply path is off, and the inner nodes of the series strings of the extracted tm_fvs float at voltages set only by leakage, so ngspice found that point only through its transient operating point. That point is the start of the wake transient and is not a point of a sweep, so the deck now echoes a marker line before it, and the transient fallback is accepted after that line and nowhere else (tcltest model-4.x). ngspice writes its notes to stderr and the echo to stdout, which was block-buffered into the log, so the marker came out after the note it was meant to precede. The deck now runs under `stdbuf -oL`, which keeps both streams in order.
+
+## Model wake law late at 0 C at sf_cold and fs_hot
+
+With the parameters of the two new corners, model_wake gives 10.8% at sf_cold and 11.7% at fs_hot against the row's 10%, both at 0 C, where the model settles at 31.1 and 29.1 µs against the transistors' 28.1 and 26.1 µs. At 70 C the two agree within 1.5%. At 0 C vf stays near zero for 17 to 21 µs, jumps to about 70% of its final value within 1 µs, overshoots by 1.5 bands, falls to −0.5 band and then comes back to 0.90 band (sf_cold) and 0.94 band (fs_hot) about 4 µs after it first entered the band. The transistors' figure is the last entry into the band, just before that return, while the model's single time constant, fitted over 10 to 0.7 bands, includes the return and lands after it. The same records fitted over 10 to 1.0 bands agree within 0.2%, but a fit that ends at the band reproduces the record's own band entry, which would make the row compare the record with itself, so the fit span was not changed. The row stays open in `signoff/pending`; the wake law from block runs belongs to the model's rewrite.
+
+## Hump at ff from diodes leaving saturation
+
+During the re-null of tm_fvs for five corners, a diode unit of higher W/L left a hump at ff_hot: the curve with the corrector off bent down at the hot end. At ff and 70 C the diodes' voltage fell near 0.15 V, which lowers the gates of M1 and M2 and with them their source-drain voltage against the M3 and M4 diodes, so the pair left saturation by a temperature-dependent amount. MD1, MD2 and the tail line now share a 5/3 unit of low W/L, which keeps the diodes near 0.19 V at ff and 70 C. The bend shrank but did not go: with the corrector off the curve is still concave at every corner, with the most bow at ff_hot (32 µV above the chord of its ends, make plot). A corrector that only pulls the ends down cannot mend a concave curve, and with its gains bounded it does not try; the drift is met at every corner without it.
+
+## Feed copies the largest flicker source
+
+Once the pair was enlarged for the noise row, the noise split at ff_hot showed the feed copies into MD1 and MD2 as the largest single source, because a copy's flicker noise moves the feed ratio and so vf. The copies were rebuilt as strings of six 1.8/8 pMOS (86 µm² a string), which run at about 0.15 V overdrive. A first try with four times the copies' gate area slowed the wake to 40.5 µs at the worst corner, because the copy line's gate charge comes from tm_bias's output; the six-unit strings were the size kept.
+
+## Per-device noise with the kit's compact models
+
+The first split of the noise bench gave device totals that did not add up to the integrated noise of vf. The kit's MOS models are compiled Verilog-A loaded through OSDI, and ngspice 45 fills the total vector of an OSDI device in the .noise summary with another device's figure. `meas/noise.tcl` now sums each device from its own noise sources (the vectors that extend its name), never reads a device's total, and fails when the devices' sum misses the integrated total by more than 5%.
+
+## Wake fit of a record that starts near its final value
+
+At sf_cold the model's wake fit stopped with "it starts within 10% of its final value, so there is no wake to fit", because the woken core's vf passed through its final value early and then settled. A record like that still has a settling time. The fit now moves such a start onto the fitted line at 10 bands, on the side of the fitted span, so the law leaves and re-enters the band as the record does (tcltest model-1.9 to model-1.13).
+
+## Layout: tie rows, spacing and minimum areas
+
+The first dense redraw broke several of the kit's rules, each fixed in `layout/tm_fvs.tcl`: the pair's well had no tie row near enough to every pMOS (LU.a), so a tie strip now runs below a row whenever the last lies more than the tie pitch below it; the tie implant came within 0.3 µm of gates (pSD.i, pSD.j), so tie strips keep their own gap from the rows; Metal3 tracks next to the plate and short pads fell under the Metal3 spacing and minimum area, so the plate's pad is widened to its minimum area; and dummy rows shorter than their array by a fraction of a unit left gaps, so each dummy row is filled up to the width of the widest row.
+
+## vfp loaded by the gate heads of M4
+
+M4 has 62 gate fingers against 21 in M3, because its narrow fingers set most of vf. With the generator's full-length gate contact heads, vfp carried about twice the wiring capacitance of vfn. The heads now cover about 0.5 µm of each finger, and a poly plate over field on vfn, below the pair's well, evens the two loads; vf_wire_mismatch is 0.0067 against the 0.10 of its row.
+
+## IPTAT line too slow with 2u/8u units
+
+With the ratio devices of tm_curv four times larger, the IPTAT line's gate area held it at 1% of its final current until 52 µs after a pd release at ff_hot and 0 C, and icorr, the small difference of IPTAT and IREF1, needs IPTAT settled to about 0.1%. Every device on the line is now built of 1u/4u units, and the line is there after 24 µs; icorr settles within 5.5 µs at every corner.
+
+## Corrector gains bounded
+
+On 100 dies at ff_hot the corrector added up to 0.63 points of drift, because IPTAT/IREF1 spreads by about 8% sigma between dies and the crossovers moved by tens of kelvin. Building IREF1 and IREF2 from devices of the IPTAT loop would remove tm_bias from the ratio, but not the loop's own spread. The output devices are now single 0.15u/10u devices on wide diodes, which keep icorr to a few pA on the nominal die and about 0.2 nA with a comparator fully on, and the curvature is left to tm_fvs. The worst excess over 30 dies at ff_hot is 0.020 points.
+
+## Planted model fault after the gains were bounded
+
+With bounded gains, the planted fault of the low output device of tm_curv drawn at 1 µm instead of 10 µm no longer described the circuit, because the output had become a single 0.15u/10u device. The patch now draws that device as one 5.75u/0.5u finger of its comparator diode, so the cold end mirrors about a quarter of the comparator current into MD2. It fails model_drift with 1.44% at tt and 2.07% at ff_hot.
+
+## Sequencer bench reading its reference before it settled
+
+With the parameters of sf_cold, the logic bench failed at 1.2 MHz and 70 C with "iout0 is 0.004 nA with its enable low" at 9.2 µs, before the first sample. The bench takes each output's final value from a second model that it wakes once at 1 µs, and it began its checks at 9.2 µs, while that reference was still inside its dead time (8.8 µs for the outputs at sf_cold and 70 C) and gave its power-down value of 4 pA. The off check compared the core's 4 pA of power-down leakage against 1% of that, which no earlier corner's law had exposed, because their dead times ended before 8.2 µs. The bench now lets the reference settle for 300 µs, checks its values, and only then releases reset and starts its checks, with 100 µs of idle before the first sample. The planted fault seq_count_short was run again after the change.
+
+## Drift picture losing a corner from its legend
+
+With five corners, the legend of `doc/plots/drift.png` (two rows of on and off entries) ran wider than the plot: fs_hot fell off its right edge and the tt entries overlapped the y-axis labels. The legend is now four rows in a smaller font, in the empty space below the curves, and the picture was drawn again from the same runs (`make plot REUSE=--reuse`).
