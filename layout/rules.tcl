@@ -543,29 +543,43 @@ proc gds::path_extent {points width pathtype extension where} {
     return [points_extent $corners]
 }
 
-# Extent of a cell with everything it places (memoized)
-proc gds::extent {cell {trail {}}} {
-    variable extents
+# List the placements of a cell whose child holds anything: the child, its
+# result from WALK, its orientation and its array. Refuses a cell that places
+# itself and a child that the file does not define.
+proc gds::placements {cell trail walk} {
     variable references
-    variable placed_extent
-    if {[info exists placed_extent($cell)]} {
-        return $placed_extent($cell)
-    }
+    variable extents
     if {$cell in $trail} {
         fail "cell $cell places itself through [join $trail { > }]"
     }
     lappend trail $cell
-    set result $extents($cell)
+    set found {}
     foreach reference $references($cell) {
         lassign $reference kind child reflect magnification angle xy columns rows
         if {![info exists extents($child)]} {
             fail "cell $cell places cell $child, which the GDS file does not define"
         }
-        set inner [extent $child $trail]
+        set inner [$walk $child $trail]
         if {[llength $inner] == 0} {
             continue
         }
-        lassign [orientation $cell $child $reflect $magnification $angle] a b c d
+        lappend found [list $child $inner [orientation $cell $child $reflect $magnification $angle] \
+            $magnification $xy $columns $rows]
+    }
+    return $found
+}
+
+# Extent of a cell with everything it places (memoized)
+proc gds::extent {cell {trail {}}} {
+    variable extents
+    variable placed_extent
+    if {[info exists placed_extent($cell)]} {
+        return $placed_extent($cell)
+    }
+    set result $extents($cell)
+    foreach placement [placements $cell $trail gds::extent] {
+        lassign $placement child inner orientation magnification xy columns rows
+        lassign $orientation a b c d
 
         # Only the corner elements of an array can reach its extent
         lassign $inner x1 y1 x2 y2
@@ -621,28 +635,14 @@ proc gds::top_cell {order wanted} {
 # Flatten a cell into one rectangle list a layer (memoized)
 proc gds::flatten {cell {trail {}}} {
     variable shapes
-    variable references
     variable flat
     if {[info exists flat($cell)]} {
         return $flat($cell)
     }
-    if {$cell in $trail} {
-        fail "cell $cell places itself through [join $trail { > }]"
-    }
-    lappend trail $cell
     set result $shapes($cell)
-
-    foreach reference $references($cell) {
-        lassign $reference kind child reflect magnification angle xy columns rows
-        if {![info exists shapes($child)]} {
-            fail "cell $cell places cell $child, which the GDS file does not define"
-        }
-        set inner [flatten $child $trail]
-        if {[dict size $inner] == 0} {
-            continue
-        }
-
-        lassign [orientation $cell $child $reflect $magnification $angle] a b c d
+    foreach placement [placements $cell $trail gds::flatten] {
+        lassign $placement child inner orientation magnification xy columns rows
+        lassign $orientation a b c d
         set scaled [expr {$magnification != 1.0}]
 
         # Refuse arrays that would flatten beyond any block of this size
