@@ -274,9 +274,10 @@ that held, what was changed and the bench or run that covers it now.
      - A user can break vf at its pins unawares, and the outputs' compliance
        was never characterised.
      - medium
-     - Open: the datasheet's load limits and a compliance bench belong to a
-       later stage.
-     - ``signoff/pending`` item ``pin-limits``
+     - The datasheet (Wake-up) states vf's swing during wake, read from the
+       wake row's records at 0 and 70 C. Open: the load limits, the swing
+       after a pd pulse and a compliance bench.
+     - row ``wake`` (its records); ``signoff/pending`` item ``pin-limits``
    * - RV-20
      - On a fresh clone ``make all`` failed without a GDS of tm_fvs, and
        ``make layout`` rewrote the committed picture.

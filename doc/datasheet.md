@@ -125,7 +125,7 @@ The supply bench sweeps vdd from 1.1 to 1.32 V in 10 mV steps, each corner at it
 
 ### Wake-up
 
-The wake bench holds the rail steady and releases pd at 100 µs together with the enables, as the sequencer does. Its final values come from a second core in the same deck that was started by a supply ramp. The Plot run draws it at 0 C at every corner:
+The wake bench holds the rail steady and releases pd at 100 µs together with the enables, as the sequencer does. Its final values come from a second core in the same deck that was started by a supply ramp. The Plot run draws it at every corner at 0 C only, so the table and the pictures below are at 0 C:
 
 | Corner | vf within 1% | iout0 within 2% | vf in power-down | vf after the release, low / high |
 |---|---|---|---|---|
@@ -141,7 +141,7 @@ The last two columns are read from the plotted record, which leaves out points c
 
 ![Wake-up at sf_cold and 0 C](plots/wake_sf_cold.png)
 
-Note that vf is not valid before the wake-up time has passed. In power-down vf holds a few mV set by leakage, and after the release it dips below zero at some corners and overshoots its final value by up to 1.7% (sf_cold) before it settles. Your next stage must tolerate that swing, and must not sample vf before ready. Swings after a short pd pulse have not been characterised in this version.
+Note that vf is not valid before the wake-up time has passed. In power-down vf holds a few mV set by leakage. After the release it dips below zero at some corners at 0 C, and it overshoots its final value by up to 20.4% (16.7 against 13.9 mV, ff_hot, 70 C, Sign-off run, wake bench, read point by point from its record) before it settles; at 0 C the overshoot is at most 2.9% (ff_hot). Your next stage must tolerate that swing, and must not sample vf before ready. Swings after a short pd pulse have not been characterised in this version.
 
 ## Loading vf and the outputs
 
