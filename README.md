@@ -18,7 +18,7 @@ The floating voltage is the circuit of Ueno et al. (Floating reference voltage c
 
 ## Results
 
-The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) by `.ci/run` on a clean clone of commit 1ccc465, on 2026-12-25, with an empty HOME, which took 20 minutes on 8 cores. Every row runs at the five corners tt, ss_cold, ff_hot, sf_cold and fs_hot unless its Where says otherwise. tm_fvs is drawn, so every transistor row runs on its extracted netlist (capacitance only) with the other blocks as schematic, and the table calls that extracted. Rows tagged model compare the real-number model with those transistors. The verdicts were SIGNOFF OPEN for the core (only model_wake failed, and it is listed in `signoff/pending`, so the core is not signed off; only SIGNOFF PASS is) and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 29,915 µm²).
+The figures below come from the whole `make check` run (the tcltest suite, then `signoff run` on `signoff/core.toml` and `signoff/fvs.toml`) by `.ci/run` on a clean clone of commit c32c0b2, on 2026-12-25, with an empty HOME, which took 29 minutes on 8 cores. Every row runs at the five corners tt, ss_cold, ff_hot, sf_cold and fs_hot unless its Where says otherwise. tm_fvs is drawn, so every transistor row runs on its extracted netlist (capacitance only) with the other blocks as schematic, and the table calls that extracted. Rows tagged model compare the real-number model with those transistors. The verdicts were SIGNOFF OPEN for the core (only model_wake failed, and it is listed in `signoff/pending`, so the core is not signed off; only SIGNOFF PASS is) and SIGNOFF PASS for tm_fvs (DRC clean, LVS matched, 29,915 µm²).
 
 | Row | Limit | Worst | Where | Range | Tag |
 |---|---|---|---|---|---|

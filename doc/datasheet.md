@@ -46,7 +46,7 @@ Min and Max are over the five corners and Typ is the tt value. The runs are thes
 
 | Run | What was run |
 |---|---|
-| Sign-off | The last whole sign-off run, `make check` by `.ci/run` on a clean clone of commit 1ccc465 (`signoff run` on `signoff/core.toml` and `signoff/fvs.toml`), whose table is in the README (Results) |
+| Sign-off | The last whole sign-off run, `make check` by `.ci/run` on a clean clone of commit c32c0b2 (`signoff run` on `signoff/core.toml` and `signoff/fvs.toml`), whose table is in the README (Results) |
 | Plot | `make plot` on 2026-12-24, on the circuits and benches now in commit c801c9c, which runs `signoff sim signoff/core.toml drift --corner CORNER --samples 0` and the same for the supply bench at each corner, and `signoff sim signoff/core.toml wake --corner CORNER --samples 0 --at temp=0` |
 | Mismatch | `make mismatch` on 2026-12-24, on the circuits and benches now in commit c801c9c, with 300 mismatch samples of the operating point at tt and 100 samples of the drift sweep at each corner (Mismatch runs, `doc/mismatch.md`) |
 
